@@ -1,0 +1,1 @@
+"""Benches and measurements of the pestle-sar converter."""

@@ -1,0 +1,149 @@
+"""Known answers for the converter's measurements."""
+
+import numpy as np
+import pytest
+
+from pestle import measure
+from pestle.measure import MeasurementError
+
+
+def square(period, cycles, vdd=1.8, start=0.0, points=40):
+    """Clock with rising edges at start + k * period, linear 10 % edges."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = ((time - start) % period) / period
+    wave = np.where(phase < 0.5, vdd, 0.0)
+    return time, wave
+
+
+def test_code_centre_scale_and_sign():
+    # one LSB is 12.5 mV, code 64 is the first above zero
+    assert measure.LSB == pytest.approx(12.5e-3)
+    assert measure.code_centre(64) == pytest.approx(6.25e-3)
+    assert measure.code_centre(63) == pytest.approx(-6.25e-3)
+    assert measure.code_centre(124) == pytest.approx(60.5 * 12.5e-3)
+
+
+def test_crossings_pick_the_asked_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, wave, 0.5, rising=True) == pytest.approx([0.5])
+    assert measure.crossings(time, wave, 0.5, rising=False) == pytest.approx([2.5])
+    assert measure.crossings(time, wave, 0.25, rising=True) == pytest.approx([0.25])
+
+
+def test_read_code_msb_first():
+    time = np.array([0.0, 1.0])
+    high, low = np.array([1.8, 1.8]), np.array([0.0, 0.0])
+    bits = [high, low, low, low, low, high, high]
+    assert measure.read_code(time, bits, 0.5, 1.8) == 0b1000011
+
+
+def test_read_code_rejects_undecided_level():
+    time = np.array([0.0, 1.0])
+    half = np.array([0.9, 0.9])
+    with pytest.raises(MeasurementError):
+        measure.read_code(time, [half], 0.5, 1.8)
+
+
+def test_staircase_errors_count_and_worst_in_both_orders():
+    ideal = [3, 9, 16, 22]
+    assert measure.staircase_errors([3, 9, 16, 22], ideal) == (0, 0)
+    assert measure.staircase_errors([3, 10, 16, 20], ideal) == (2, 2)
+    assert measure.staircase_errors([3, 7, 16, 23], ideal) == (2, 2)
+    assert measure.staircase_errors([4, 9, 16, 22], ideal) == (1, 1)
+
+
+def test_staircase_errors_reject_a_short_read():
+    with pytest.raises(MeasurementError):
+        measure.staircase_errors([3, 9], [3, 9, 16])
+    with pytest.raises(MeasurementError):
+        measure.staircase_errors([], [])
+
+
+def test_calibration_cycles_counts_edges_after_release():
+    period = 5e-9
+    time, clk = square(period, 60)
+    rst_n = np.where(time > 12.5e-9, 1.8, 0.0)
+    done = np.where(time > 12.5e-9 + 40 * period + 1e-9, 1.8, 0.0)
+    # edges at 15, 20, ... ns; cal_done rises 1 ns after the 40th edge after release
+    assert measure.calibration_cycles(time, clk, rst_n, done, 1.8) == 40
+
+
+def test_calibration_cycles_fails_without_done():
+    time, clk = square(5e-9, 20)
+    rst_n = np.where(time > 7e-9, 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.calibration_cycles(time, clk, rst_n, np.zeros_like(time), 1.8)
+
+
+def test_mean_power_known_answer_and_sign():
+    time = np.linspace(0, 10e-9, 101)
+    # a 1.8 V supply delivering 1 mA reports -1 mA, a 0.9 V source sinking 0.2 mA reports +0.2 mA
+    supplies = [(1.8, np.full_like(time, -1e-3)), (0.9, np.full_like(time, 0.2e-3))]
+    assert measure.mean_power(time, supplies, 2e-9, 8e-9) == pytest.approx(1.8e-3 - 0.18e-3)
+
+
+def test_mean_power_averages_a_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 4e-9), -2e-3, 0.0)
+    power = measure.mean_power(time, [(1.8, current)], 0.0, 10e-9)
+    assert power == pytest.approx(1.8 * 2e-3 * 0.2, rel=0.02)
+
+
+def test_mean_power_rejects_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.mean_power(time, [(1.8, np.zeros_like(time))], 5e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_power(time, [(1.8, np.zeros_like(time))], 5e-9, 5e-9)
+
+
+def test_threshold_error_both_signs():
+    # flips 0.3 LSB long and short of a 4-LSB threshold
+    assert measure.threshold_error(0.0, -4.3, 4.3, 4) == pytest.approx(0.3)
+    assert measure.threshold_error(0.0, -3.7, 3.7, 4) == pytest.approx(0.3)
+    # a 1-LSB threshold at 0.95 LSB counts 0.05, not a negative figure
+    assert measure.threshold_error(0.0, -0.95, 0.95, 1) == pytest.approx(0.05)
+
+
+def test_threshold_error_unequal_polarities_both_orders():
+    # a zero offset by 0.2 LSB moves both flips' distances the opposite way
+    assert measure.threshold_error(0.2, -15.9, 16.0, 16) == pytest.approx(0.2)
+    assert measure.threshold_error(-0.2, -16.0, 15.9, 16) == pytest.approx(0.2)
+    assert measure.threshold_error(0.0, -16.6, 16.1, 16) == pytest.approx(0.6)
+    assert measure.threshold_error(0.0, -16.1, 16.6, 16) == pytest.approx(0.6)
+
+
+SERVO_LOG = """servo pretrim code=96 low=8186 high=8192 clipped=0
+servo pretrim code=80 low=3898 high=3904 clipped=0
+servo pretrim code=112 low=12396 high=12402 clipped=0
+servo calibrated
+servo trimmed code=80 low=4091 high=4096 clipped=0
+servo trimmed code=112 low=12283 high=12288 clipped=1
+servo done
+"""
+
+
+def test_servo_levels_read_the_middle_of_each_interval():
+    levels = measure.servo_levels(SERVO_LOG)
+    assert levels["pretrim", 96] == (pytest.approx(8189 / 256), False)
+    assert levels["trimmed", 112] == (pytest.approx(12285.5 / 256), True)
+
+
+@pytest.mark.parametrize("line", ["servo pretrim code=96 low=8186 high=81x2 clipped=0",
+                                  "servo pretrim code=96 low=8192 high=8186 clipped=0",
+                                  "servo pretrim code=96 low=8000 high=8192 clipped=0",
+                                  "servo pretrim code=96"])
+def test_servo_levels_reject_garbled_lines(line):
+    with pytest.raises(MeasurementError):
+        measure.servo_levels(line + "\n")
+
+
+def test_servo_levels_reject_a_repeated_transition():
+    with pytest.raises(MeasurementError):
+        measure.servo_levels(SERVO_LOG + "servo pretrim code=96 low=8186 high=8192 clipped=0\n")
+
+
+def test_threshold_errors_need_every_transition():
+    with pytest.raises(MeasurementError):
+        measure.threshold_errors(measure.servo_levels(SERVO_LOG), "pretrim")

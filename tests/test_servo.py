@@ -1,0 +1,77 @@
+"""The transition servo against a converter model with known transitions."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pestle import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB256 = measure.SERVO_SCALE
+
+
+def run_servo(tmp_path, *flags, **levels):
+    """Run the servo against the model and return its log."""
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    image = tmp_path / "servo_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "servo_tb",
+                    str(ROOT / "tests/servo/servo_tb.sv"), str(ROOT / "benches/servo.sv")], check=True)
+    args = [*flags] + [f"+{name}={round(value * LSB256)}" for name, value in levels.items()]
+    result = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True, check=True)
+    print(result.stdout)
+    assert "servo done" in result.stdout
+    return result.stdout
+
+
+def test_levels_within_resolution(tmp_path):
+    truth = {"zero16": 32.1, "minus16": 15.3, "plus16": 48.5, "zero4": 39.8, "minus4": 36.4,
+             "plus4": 43.5, "zero1": 42.05, "minus1": 41.1, "plus1": 42.9}
+    levels = measure.servo_levels(run_servo(tmp_path, **truth))
+    codes = {"zero16": 96, "minus16": 80, "plus16": 112, "zero4": 104, "minus4": 100, "plus4": 108,
+             "zero1": 106, "minus1": 105, "plus1": 107}
+    # zeros to 0.03 LSB, flips before trim to 0.05 LSB
+    for name, value in truth.items():
+        level, clipped = levels["pretrim", codes[name]]
+        assert not clipped
+        assert level == pytest.approx(value, abs=0.03 if name.startswith("zero") else 0.05)
+
+
+def test_errors_before_and_after_trim(tmp_path):
+    # 16 LSB long on the minus side before trim, 1 LSB short on both sides after trim
+    levels = measure.servo_levels(run_servo(
+        tmp_path, zero16=32.1, minus16=15.3, plus16=48.5, tminus16=16.2, tplus16=48.05,
+        zero1=42.0, minus1=41.0, plus1=43.0, tminus1=41.2, tplus1=42.7))
+    before = measure.threshold_errors(levels, "pretrim")
+    after = measure.threshold_errors(levels, "trimmed")
+    assert before[16][0] == pytest.approx(0.8, abs=0.06)
+    assert after[16][0] == pytest.approx(0.1, abs=0.03)
+    assert after[1][0] == pytest.approx(0.3, abs=0.03)
+    assert after[4][0] == pytest.approx(0.0, abs=0.03)
+
+
+def test_errors_with_the_worse_side_swapped(tmp_path):
+    levels = measure.servo_levels(run_servo(tmp_path, zero16=31.9, minus16=16.3, plus16=48.7,
+                                            tminus16=15.5, tplus16=47.8))
+    assert measure.threshold_errors(levels, "pretrim")[16][0] == pytest.approx(0.8, abs=0.06)
+    assert measure.threshold_errors(levels, "trimmed")[16][0] == pytest.approx(0.4, abs=0.03)
+
+
+def test_transition_outside_its_window_is_flagged(tmp_path):
+    # the 1-LSB plus flip after trim lies above its window of 43 +- 0.75 LSB
+    levels = measure.servo_levels(run_servo(tmp_path, tplus1=43.9))
+    level, clipped = levels["trimmed", 107]
+    assert clipped
+    error, flagged = measure.threshold_errors(levels, "trimmed")[1]
+    assert flagged
+    assert error == pytest.approx(0.75, abs=0.03)
+
+
+def test_zeros_only_skips_the_flips_before_trim(tmp_path):
+    levels = measure.servo_levels(run_servo(tmp_path, "+zeros_only", tminus4=35.8, tplus4=44.1))
+    assert ("pretrim", 96) in levels and ("pretrim", 80) not in levels
+    assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.2, abs=0.03)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_errors(levels, "pretrim")

@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {two-input NOR} 0 -320 0 0 0.3 0.3 {}
+C {ipin.sym} -200 -100 0 0 {name=p1 lab=a}
+C {ipin.sym} -200 -60 0 0 {name=p2 lab=b}
+C {opin.sym} 500 -100 0 0 {name=p3 lab=y}
+C {iopin.sym} -200 60 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 100 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 120 -170 0 0 {name=l3 lab=mid}
+C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=b}
+C {lab_pin.sym} 320 -170 0 0 {name=l7 lab=y}
+C {lab_pin.sym} 320 -200 0 0 {name=l8 lab=vdd}
+T {stacked pull-ups at twice the inverter's pfet} 360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l9 lab=y}
+C {lab_pin.sym} 80 0 0 0 {name=l10 lab=a}
+C {lab_pin.sym} 120 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 120 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=y}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=b}
+C {lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
+T {parallel pull-downs at unit width} 360 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+
+## Sequencer
+
+**First frame one cycle short.** The benches released rst_n at the clock's falling edge, while the high phase was still reaching the phase flip-flops, so the first flip-flop captured during the high phase and the first frame had three resolve cycles. The benches now release reset in the middle of the low phase, away from both edges.
+
+**Phase register lost its place at ss_cold and ff_cold.** The thermometer was built from TSPC flip-flops whose next states came from the qb nodes of the same edge. qb switches within one gate delay of the clock, so the next flip-flop's input moved while its middle stage was still evaluating, and a frame gained or lost a cycle. The phase register now uses a static master-slave flip-flop (dffr), whose hold time is well below its clock-to-output time. TSPC stays where the input cannot move after the clock edge (the sign capture).
+
+**Comparator clock before the sampler opened.** With clkc gated by the first phase flip-flop, clkc rose 8 ps before the sampler's control fell at tt, because the sampler control runs through a loaded inverter. clkc is now gated by smp_b itself, which puts it 0.15 to 0.30 ns after the sampler opens at every corner.
+
+**DAC moved 1.1 ns after the clock fell.** An eight-inverter clock delay, bit latches opened by the delayed clock and a two-gate activity path put hi1 at 3.58 ns at tt. The delay is now four inverters, the bit latches follow the sign through their whole cycle (the DAC reads them only after the fall), and each activity is one NOR of latch complements. hi1 now rises at 3.3 ns at tt.
+
+## Time-comparator core
+
+**Precharged nodes lifted above vdd.** The large input pair's channel charge kicked the precharged first-stage nodes up to 0.9 V above vdd when the tail switch closed. A 20 fF MIM on each node and a 4 um precharge device brought it down to about 0.25 V.
+
+**Decisions depended on the previous cycle.** A 0.5 um precharge device left the first-stage nodes up to 40 mV short, so decisions at 0.1 LSB moved by about 40 ps at ss_cold. The precharge devices are now 3 to 4 um.
+
+**Drain-switch preamplifier collapsed.** Its input device's gate-drain capacitance in triode shared charge with the node when clkc rose. The preamplifier uses a shared tail switch instead.
+
+**Offset sigma of 3.5 to 8 mV.** In a standard double-tail latch, mismatch of the latch pull-up and release devices competed with a preamplifier gain of only about 2.4. Pull-up pfets gated by the first-stage nodes, in series with the cross-coupled pfets, brought it to 1.2 mV.
+
+**Non-monotonic trim bank.** The bank's switched gate capacitors had floating bottom plates. Each bit now drives its capacitor's channel side through its own inverter.
+
+**Negative steps at ss_hot.** The MSB capacitor settled slowly through a minimum-size driver. The driver nfets now scale with the bit, and the capacitor widths are set for equal steps.
+
+**16-LSB code spread over about 65 codes.** Legs of the input device's own flavour tracked the comparator poorly between ff_cold and ss_hot. lvt legs and a slower logic stage brought the spread to 12 codes.
+
+**Delays quantized to 1 ps.** Absolute-time measures keep six significant digits at about 1 us, so the benches use trig and targ measures.
+
+**The core failed on floating top plates.** The block benches drove the comparator inputs through 50 ohm. In the converter the top plates float, and the 24/1.2 um input pair moved 0.1 V of common mode and a quarter of the residue while it evaluated, and kept a channel in reset, which added 100 to 200 fF to each top plate. Every DAC step came out about 9 percent small, and the calibration engine found g = 0 at every code, so all three searches ended at 63. The benches now load the comparator with the sampler and both arrays, the residue is applied through the DAC, and the comparator was redesigned for small top-plate charge (see below).
+
+**Reference taken with an idle comparator.** The reference run measured the b1 step with a comparator that had never been clocked, whose input devices had no channel, so Vr came out about 6 percent low. The run now plays three frames with the comparator clocked and reads the step in reset at the start of C1 and C2.
+
+## Whole-converter simulation
+
+**Time comparator wrong with a 100 ps maximum step.** With the block bench's 10 ps step replaced by 100 ps, the flip codes moved by up to 17 codes and the two polarities of a 6 mV offset split by 25 codes, because the slow first-stage and delay ramps were integrated too coarsely. A 20 ps step, or a tighter charge tolerance, kept them within one code.
+
+## Sampler and DAC
+
+**A plain transmission gate could not carry mid-rail at ss_cold.** At 1.62 V and -40 C, with the body effect at 0.9 V, both plain devices and the lvt nfet are nearly off. The first cut therefore sampled through a bootstrapped nfet behind a transmission-gate pin select. That is not the transmission-gate sampler that the specification lists, so the sampler went back to an lvt transmission gate (nfet 20/0.15, pfet 54/0.35) with top-plate dummies, and its misses are recorded in doc/dac.md (Ron 494 ohm and HD3 of -38 dBc at ss_cold).
+
+**Dummies sized for zero sampler gain made the DAC nonlinear.** The dummy channels stay on in hold and act as voltage-dependent top-plate capacitance, so the b1 step moved by 0.7 LSB with the sampled value. The dummies are now sized for the smallest staircase error (pfet about 0.47 and nfet 0.2 of the gate).
+
+**Opening both gate types together left an S-shaped error.** The pfet's charge drained back through the still-on nfet by an amount that depends on the input. An inverter chain from smp_b now opens the nfets first, then the pfets, then the pfet dummies, and a 40/20 um driver keeps the pfet gate edge fast.
+
+**Tracking missed 0.05 LSB at ss_cold.** A minimum-size drive of smp_b and one-stage cal buffers turned the gates on late. The benches drive smp and smp_b with the sequencer's inv4, the cal buffers have two stages, and the sampling pfet and the pin select were widened.
+
+**DAC switch shorted two references.** A 13-transistor switch that relied on thresholds overlapped vrefp and vcm by 50 to 100 ps at ss_cold and ff_cold. A NAND of up and cm_b now gates the vrefp switch, and the vrefn path is two series nfets on cm_b and dn, so a reference switch can only close after the vcm switch has opened.
+
+**b1 settled late at ss_cold.** With one switch cell per two units, the sequencer gate drove sixteen cells at about 1 V/ns and b1 missed by 0.16 LSB at 2.4 ns. One cell now serves four units.
+
+**Timestep too small in the cdac deck.** A 20 ps step failed at one time point for no clear reason and moved with any small change. The decks use a 25 ps step.
+
+## Calibration engine
+
+**Final code wrapped to 0.** The 7-bit sum c+ + c- + 2 overflowed when both searches ended at 63, so 0 was written instead of 63. The sum is now 8 bits wide, and its top bit selects the limit of 63.
+
+**Engine outputs 1.26 ns late in ngspice.** d_cosim delays every output by 1 ns unless told otherwise. The view sets delay = 1p, so the clock-to-output time is the 150 ps written in the view.
+
+**View check read no bus codes.** A `>` in the check's ngspice control code was read as an output redirect. The check uses `gt`.
+
+**Icarus rejected parts of the first RTL.** Icarus 13 does not take `'{default: ...}` patterns or part-selects of variable-indexed packed arrays in `always_comb` loops. Those parts were rewritten with packed arrays, a generate loop and a function.
+
+**Rail cases of the engine testbench were wrong.** The converter model compared an unsigned 6-bit code with a negative flip code, which made the comparison unsigned. The code is converted to int first.
