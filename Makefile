@@ -21,15 +21,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-cosim: build/cosim/cal_engine.vvp build/cosim/servo.vvp
+cosim: build/cosim/cal_engine.vvp build/cosim/servo.so
 
 build/cosim/cal_engine.vvp: $(ENGINE_RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ -s cal_engine_view $^
 
-build/cosim/servo.vvp: benches/servo.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s servo_view $^
+# Build the servo with Verilator, because one ngspice process can hold only one Icarus simulation.
+# vlnggen names its output after a source ending in .v and exits 0 on failure, so the source is
+# linked in under that name and the library is checked.
+build/cosim/servo.so: benches/servo.sv
+	rm -rf build/cosim/servo
+	mkdir -p build/cosim/servo
+	ln -s ../../../benches/servo.sv build/cosim/servo/servo.v
+	cd build/cosim/servo && ngspice vlnggen servo.v >vlnggen.log 2>&1
+	@test -s build/cosim/servo/servo.so || { cat build/cosim/servo/vlnggen.log; echo "no servo.so"; exit 1; }
+	mv build/cosim/servo/servo.so $@
 
 sim: all
 	signoff sim signoff/pestle_sar.toml conv --corner tt

@@ -1,5 +1,4 @@
 Comparator on the floating top plates
-.param vdd=1.8
 .param lsb=12.5m
 .param vr0=0.97
 .include ../spice/cdac.spice

@@ -1,31 +1,52 @@
-Comparator offset of one mismatch sample
+Comparator offset of one mismatch sample on the floating top plates
 * Runs with plain ngspice from build/core/offset, one seed a run (see the core document).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
 .include ../../xschem/comparator.spice
-.include ../../xschem/tcomp.spice
+.include ../../xschem/sampler.spice
+.include ../../xschem/dac_switch.spice
+.include ../../xschem/inv4.spice
+.include ../../../spice/cdac.spice
 .temp 27
 .param vdd=1.8
 
+* supplies and references, the bottom plates stay at vcm
 vsup vdd 0 {vdd}
+vcmsrc vcm_src 0 0.9
+rcm vcm_src vcm 5
+vrefp_src vrefp_src 0 1.385
+rrefp vrefp_src vrefp 5
+vrefn_src vrefn_src 0 0.415
+rrefn vrefn_src vrefn 5
 
-* differential input, set by the search
+* sampled differential level, set by the search
 vdiff diff 0 dc 0
-esrcp srcp 0 vol='0.9 + v(diff)/2'
-esrcn srcn 0 vol='0.9 - v(diff)/2'
-rsrcp srcp inp 50
-rsrcn srcn inn 50
-ctopp inp 0 600f
-ctopn inn 0 600f
+esrcp vinp_src 0 vol='0.9 + v(diff)/2'
+esrcn vinn_src 0 vol='0.9 - v(diff)/2'
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
 
-* clkc from the sequencer's gate
-vclk clkin 0 pulse({vdd} 0 0.3n 50p 50p 2.45n 5n)
-rclk clkin clkdrv 50
-xdrvp clkc clkdrv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvn clkc clkdrv 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sampler tracking to 5.15 ns, then open
+vsmp smp_src 0 pwl(0 0 5.1n 0 5.15n {vdd})
+rsmp smp_src smp_in 50
+xsmpa smp_in smp vdd 0 inv4
+xsmpb smp smp_b vdd 0 inv4
+vcal cal_src 0 0
+rcal cal_src cal 50
+vcalb calb_src 0 {vdd}
+rcalb calb_src cal_b 50
+xsmp vinp vinn vcm topp topn smp smp_b cal cal_b vdd 0 sampler
+xdacp topp 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vcm vrefn vdd 0 cdac
+xdacn topn 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vcm vrefn vdd 0 cdac
 
-xdut inp inn clkc outp outn valid vdd 0 comparator
-xload valid 0 g vdd 0 tcomp
+* clkc through an inv4, high from 0.45 to 2.9 ns in the two cycles after SAMPLE
+vck ckin_src 0 pwl(0 {vdd} 5.375n {vdd} 5.425n 0 7.825n 0 7.875n {vdd} 10.375n {vdd} 10.425n 0 12.825n 0 12.875n {vdd})
+rck ckin_src ckin 50
+xckdrv ckin clkc vdd 0 inv4
+
+xcmp topp topn clkc outp outn valid vdd 0 comparator
+
+* equal loads on the outputs
 xlpp outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlpn outp_b outp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlnp outn_b outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -35,19 +56,24 @@ xlnn outn_b outn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 set num_threads=1
 save v(outp) v(outn)
 setplot const
-let low = -10e-3
-let high = 10e-3
+let low = -12e-3
+let high = 12e-3
 let middle = 0
 let decision = 0
 let k = 0
 
-* bisect the input until the second decision flips, to 2.5 uV
+* bisect the sampled level until the decision in the second cycle flips, to 3 uV
 while k < 13
   let middle = (low + high)/2
   alter vdiff dc = $&middle
-  tran 10p 7.5n
-  let decision = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
+  tran 20p 12.8n
+  meas tran routp find v(outp) at=12.7n
+  meas tran routn find v(outn) at=12.7n
+  let decision = routp - routn
   setplot const
+  if abs(decision) < 0.5
+    echo "error: no decision at step $&k"
+  end
   if decision gt 0
     let high = middle
   else
@@ -55,6 +81,8 @@ while k < 13
   end
   let k = k + 1
 end
+
+* offset at the sampler's input, which reaches the top plates with a gain of about one
 let offset_mv = (low + high)/2*1e3
 echo "offset_mv = $&offset_mv"
 .endc

@@ -61,7 +61,7 @@ def conversion_deck(corner, vr):
     trims = [f"xdut.xtrim.r{threshold}_{bit}" for threshold in (16, 4, 1) for bit in range(5, -1, -1)]
     vectors = (["clk", "rst_n", "eoc", "cal_done", "cal_fail"] + OUTPUTS + trims
                + ["xdut.topp", "xdut.topn", "i(vvdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)"])
-    lines += [bench.SIM_OPTIONS, f".tran 100p {stop * 1e9:.3f}n",
+    lines += [bench.EXACT_OPTIONS, f".tran 100p {stop * 1e9:.3f}n",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(vectors), "run",
               "wrdata conv.txt " + " ".join(vectors),
@@ -76,8 +76,9 @@ def main():
 
     # reference for an exact b1 step
     print(f"conv: {corner.name}, {corner.fclk / 1e6:.0f} MHz, measuring the reference", flush=True)
-    vr, gain = bench.reference_for_b1(corner)
+    vr, gain, sampled = bench.reference_for_b1(corner)
     print(f"reference_vr = {vr:.5f}")
+    print(f"sampler_gain = {sampled:.5f}")
 
     # whole converter
     lines, stop, vectors, trims = conversion_deck(corner, vr)

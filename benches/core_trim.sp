@@ -1,8 +1,7 @@
 Core trim codes on the floating top plates
-.param vdd=1.8
 .param lsb=12.5m
 .param vr0=0.97
-.param offset=6m
+.param offset=7.8m
 .include ../spice/cdac.spice
 .include ../spice/core.spice
 
@@ -13,7 +12,7 @@ Core trim codes on the floating top plates
 *   1      b1 steps after C1 at zero input, for the reference
 *   2      at +T to settle the periodic state
 *   3-14   searches, six trials at +T, then six at -T
-*   15-26  the same with a 6 mV differential offset on the sampled level
+*   15-26  the same with a 7.8 mV differential offset (3 sigma) on the sampled level
 *   27, 28 the trimmed codes and one code above, for the step
 
 * supplies and references
@@ -202,7 +201,13 @@ while frame < 29
   if frame < 27
     let current = current + bit*(gread eq 0)
     let bit = bit/2
-    echo "frame $&frame trials $&trial[0] $&trial[1] $&trial[2] g $&gread[0] $&gread[1] $&gread[2]"
+    let t16 = trial[0]
+    let t4 = trial[1]
+    let t1 = trial[2]
+    let g16 = gread[0]
+    let g4 = gread[1]
+    let g1 = gread[2]
+    echo "frame $&frame trials $&t16 $&t4 $&t1 g $&g16 $&g4 $&g1"
     if bit < 1
       let search = floor((frame - 3)/6)
       let found[search] = current[0]
@@ -260,25 +265,25 @@ echo "code16p = $&f"
 let f = found[1]
 echo "code16n = $&f"
 let f = found[2]
-echo "code16p_os6 = $&f"
+echo "code16p_os = $&f"
 let f = found[3]
-echo "code16n_os6 = $&f"
+echo "code16n_os = $&f"
 let f = found[4]
 echo "code4p = $&f"
 let f = found[5]
 echo "code4n = $&f"
 let f = found[6]
-echo "code4p_os6 = $&f"
+echo "code4p_os = $&f"
 let f = found[7]
-echo "code4n_os6 = $&f"
+echo "code4n_os = $&f"
 let f = found[8]
 echo "code1p = $&f"
 let f = found[9]
 echo "code1n = $&f"
 let f = found[10]
-echo "code1p_os6 = $&f"
+echo "code1p_os = $&f"
 let f = found[11]
-echo "code1n_os6 = $&f"
+echo "code1n_os = $&f"
 
 * trimmed codes (c+ + c- + 2) >> 1, and the extremes with the offset
 let f = trims[0]

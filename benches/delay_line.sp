@@ -1,15 +1,13 @@
 Delay line against code in each cycle
-.param vdd=1.8
 
 vsup vdd 0 {vdd}
 vcmsrc vcm_src 0 0.9
 rcm vcm_src vcm 5
 
-* in from the sequencer's gate, as clkc
-vclk clkin 0 pulse({vdd} 0 0.3n 50p 50p 2.45n 5n)
+* in from the sequencer's inv4, as clkc, high from 0.45 to 2.9 ns of each cycle
+vclk clkin 0 pulse({vdd} 0 0.375n 50p 50p 2.4n 5n)
 rclk clkin clkdrv 50
-xdrvp clkc clkdrv vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrvn clkc clkdrv 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkdrv clkdrv clkc vdd 0 inv4
 
 * code counts up once a cycle and changes 2.7 ns into the cycle before
 vb0 nb0 0 pulse({vdd} 0 2.7n 50p 50p 4.95n 10n)
@@ -42,9 +40,11 @@ xe2 ns2 sel2 vdd drive
 vline vline 0 {vdd}
 xdut clkc clkt code5 code4 code3 code2 code1 code0 sel2 sel1 sel0 vcm vline 0 delay_line
 
-* load: the time comparator clock and the wire estimate of the core
+* loads: the time comparator clock and the comparator on clkc, with the wire estimates of the core
 xload 0 clkt g vdd 0 tcomp
-cwire clkt 0 3f
+xcmp vcm vcm clkc outp outn valid vdd 0 comparator
+cwire_clkc clkc 0 8f
+cwire_clkt clkt 0 3f
 
 .control
 tran 10p 1280n

@@ -27,7 +27,6 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
-.param vdd=1.8
 .param vr=0.97
 .param edge=50p
 .param itest=20u

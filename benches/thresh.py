@@ -11,25 +11,28 @@ from pestle import bench, measure, ngspice  # noqa: E402
 OUTPUTS = ["dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
 # servo word bits, sign first
 WORD = [f"vid{bit}" for bit in range(15, -1, -1)]
-# frames: two to lock on, 18 steps on the zeros and 36 on the flips before trim, calibration,
-# one to settle, 38 steps after trim
-FRAMES_ZEROS = 2 + 18 + 2 + 27 + 2 + 38 + 2
-FRAMES = FRAMES_ZEROS + 36
+# frames: two to lock on, 36 steps on the flips before trim, two to release, 27 to calibrate,
+# two to settle, 18 steps on the zeros and 38 on the flips after trim, two spare
+FRAMES_SKIP_PRETRIM = 2 + 2 + 27 + 2 + 18 + 38 + 2
+FRAMES = FRAMES_SKIP_PRETRIM + 36
 
 
-def servo_lines(vdd, zeros_only):
+def servo_lines(vdd, skip_pretrim):
     """The servo, its input DAC and the drive of both inputs."""
     weights = " + ".join(f"{2 ** bit}*v(vid{bit})" for bit in range(15)) + f" - 32768*v(vid15)"
     scale = measure.LSB / measure.SERVO_SCALE / vdd
+    level = "vdd" if skip_pretrim else "0"
+    inputs = ["clk", "eoc", "cal_done"] + OUTPUTS
+    bridged = ["s_skip"] + [f"s_{name}" for name in inputs]
+    # The servo runs in Verilator, because ngspice can load Icarus only once and the engine uses it.
+    # Give it an irreversible place of its own, because two d_cosim instances at the default
+    # place crash ngspice 45. The 100 ps delay is the servo's clock-to-output time.
     return [
         ".model servo_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
         ".model servo_out dac_bridge (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        '.model servo_rtl d_cosim (simulation="ivlng" sim_args=["servo.vvp"'
-        + (' "+zeros_only"' if zeros_only else '') + '] delay=1p)',
-        "aservo_in [clk eoc cal_done " + " ".join(OUTPUTS) + "] [s_clk s_eoc s_done "
-        + " ".join(f"s_{name}" for name in OUTPUTS) + "] servo_in",
-        "aservo [s_clk s_eoc s_done " + " ".join(f"s_{name}" for name in OUTPUTS) + "] [s_hold "
-        + " ".join(f"s_{name}" for name in WORD) + "] servo_rtl",
+        '.model servo_rtl d_cosim (simulation="./servo.so" delay=100p irreversible=2)',
+        f"aservo_in [{level} " + " ".join(inputs) + "] [" + " ".join(bridged) + "] servo_in",
+        "aservo [" + " ".join(bridged) + "] [s_hold " + " ".join(f"s_{name}" for name in WORD) + "] servo_rtl",
         "aservo_out [s_hold " + " ".join(f"s_{name}" for name in WORD) + "] [hold_s " + " ".join(WORD) + "] servo_out",
         "rhold hold_s cal_hold 50",
         f"bvid vid 0 v = {scale:.6e} * ({weights})",
@@ -38,12 +41,12 @@ def servo_lines(vdd, zeros_only):
     ]
 
 
-def threshold_deck(corner, vr, zeros_only):
+def threshold_deck(corner, vr, skip_pretrim):
     vdd = corner.vdd
     period = 1 / corner.fclk
-    stop = (3 + 5 * (FRAMES_ZEROS if zeros_only else FRAMES)) * period
+    stop = (3 + 5 * (FRAMES_SKIP_PRETRIM if skip_pretrim else FRAMES)) * period
     lines = bench.prelude("pestle-sar thresholds", corner.header, corner.netlist)
-    lines += [f"vvdd vdd 0 {vdd}"] + bench.references(vr) + servo_lines(vdd, zeros_only)
+    lines += [f"vvdd vdd 0 {vdd}"] + bench.references(vr) + servo_lines(vdd, skip_pretrim)
     lines += [f"vclk_src clk_s 0 pulse(0 {vdd} {period * 1e9:.4f}n 50p 50p {(period / 2 - 50e-12) * 1e9:.4f}n "
               f"{period * 1e9:.4f}n)", "rclk clk_s clk 50",
               f"vrst_src rst_s 0 pwl(0 0 {3.7 * period * 1e9:.4f}n 0 "
@@ -63,19 +66,21 @@ def threshold_deck(corner, vr, zeros_only):
 
 def main():
     corner = bench.corner_from_environment()
-    bench.link_cosim(corner.folder)
+    bench.link_cosim(corner.folder, ("cal_engine.vvp", "servo.so"))
     vdd = corner.vdd
 
     print(f"thresh: {corner.name} seed {corner.seed or 'none'}, measuring the reference", flush=True)
-    vr, gain = bench.reference_for_b1(corner)
+    vr, gain, sampled = bench.reference_for_b1(corner)
     print(f"reference_vr = {vr:.5f}")
+    print(f"sampler_gain = {sampled:.5f}")
 
-    # Mismatch samples measure the flips after trim only, to keep a whole sign-off run within
-    # an hour; their errors before trim are not measured, and the four corners print them.
-    zeros_only = bench.has_mismatch(corner)
-    if zeros_only:
-        print("thresh: mismatch sample, the flips before trim are not measured")
-    lines, stop, vectors, trims = threshold_deck(corner, vr, zeros_only)
+    # Measure the flips before trim at the nominal typical run only. They feed printed figures,
+    # and skipping them elsewhere keeps a whole sign-off run near an hour.
+    skip_pretrim = bench.has_mismatch(corner) or corner.name != "tt"
+    if skip_pretrim:
+        print(f"thresh: {corner.name} {'mismatch sample' if bench.has_mismatch(corner) else 'corner'}, "
+              "the flips before trim are not measured")
+    lines, stop, vectors, trims = threshold_deck(corner, vr, skip_pretrim)
     deck = corner.folder / "thresh.sp"
     deck.write_text("\n".join(lines) + "\n")
     print(f"thresh: simulating {stop * 1e9:.0f} ns", flush=True)
@@ -98,7 +103,7 @@ def main():
     levels = measure.servo_levels(log)
     for (phase, code), (level, clipped) in sorted(levels.items()):
         print(f"level_{phase}_{code} = {level:.4f}")
-    phases = (("trimmed", "error"),) if zeros_only else (("pretrim", "pretrim"), ("trimmed", "error"))
+    phases = (("trimmed", "error"),) if skip_pretrim else (("pretrim", "pretrim"), ("trimmed", "error"))
     for phase, prefix in phases:
         for threshold, (error, clipped) in measure.threshold_errors(levels, phase).items():
             print(f"{prefix}{threshold}_lsb = {error:.4f}")

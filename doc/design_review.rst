@@ -109,9 +109,11 @@ First review
      - Vr of 0.8 V instead of 0.7875 V x (1 + Cp/63u) is 1.6 percent of gain
        and moves codes 3, 99, 105 and 124 at tt.
      - moderate
-     - The benches measure the b1 step of the simulated netlist, with mismatch
-       off, and set Vr for exactly 32 LSB.
-     - conv at tt (codes 3 and 124) and its reference_vr figure.
+     - The benches measure the b1 step and the sampler's gain of the simulated
+       netlist, with mismatch off, and set Vr so that the b1 step is 32 LSB of
+       sampled input.
+     - conv at tt (codes 3, 16, 111 and 124) and its reference_vr and
+       sampler_gain figures.
    * - R12
      - sar_seq had no valid port and delay_line no cycle input.
      - minor
@@ -160,3 +162,14 @@ Second review
        power_mw as an estimate.
      - None yet: the routed netlist comes with the OpenROAD flow. The power
        estimate is listed in signoff/pending.
+   * - S4
+     - The C3 and C4 voltage-comparator zeros depend on the trim, because
+       the earlier cycles' g decisions choose the residue path. Zeros measured
+       before calibration can therefore be wrong, and a good circuit can fail
+       the threshold rows.
+     - serious
+     - The servo measures the three zeros after calibration, and both the
+       pre-trim and the post-trim errors use those zeros.
+     - tests/test_servo.py and tests/test_measure.py check the order and that
+       both phases read the trimmed zeros; the thresh bench at every corner
+       and sample.

@@ -135,16 +135,18 @@ def servo_levels(log):
 
 
 def threshold_errors(levels, phase):
-    """Each threshold's error for one phase, with the zeros taken before trim.
+    """Each threshold's flips in one phase against the zeros measured after trim.
 
-    Returns {threshold: (error, clipped)}. A missing transition or a clipped
-    zero fails; a clipped flip is returned with its flag, since its error is
-    then only a lower bound.
+    The zeros of C3 and C4 depend on the trim, because the g decisions of the
+    cycles before them select the residue path, so both phases use the zeros
+    found after calibration. Returns {threshold: (error, clipped)}. A missing
+    transition or a clipped zero fails; a clipped flip is returned with its
+    flag, since its error is then only a lower bound.
     """
     errors = {}
     for threshold, (zero, minus, plus) in TRANSITIONS.items():
         try:
-            zero_level, zero_clipped = levels["pretrim", zero]
+            zero_level, zero_clipped = levels["trimmed", zero]
             minus_level, minus_clipped = levels[phase, minus]
             plus_level, plus_clipped = levels[phase, plus]
         except KeyError as missing:

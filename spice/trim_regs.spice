@@ -19,25 +19,25 @@ xw1i w1_b w1 vdd vss inv
 
 * registers, reset to the typical trimmed codes
 xrst rst_n rst vdd vss inv
-* register 16, reset to 32
+* register 16, reset to 49
 xr16_5 data5 w16 w16_b r16_5 r16_5_b rst vdd vss dlatch_s
-xr16_4 data4 w16 w16_b r16_4 r16_4_b rst_n vdd vss dlatch_r
+xr16_4 data4 w16 w16_b r16_4 r16_4_b rst vdd vss dlatch_s
 xr16_3 data3 w16 w16_b r16_3 r16_3_b rst_n vdd vss dlatch_r
 xr16_2 data2 w16 w16_b r16_2 r16_2_b rst_n vdd vss dlatch_r
 xr16_1 data1 w16 w16_b r16_1 r16_1_b rst_n vdd vss dlatch_r
-xr16_0 data0 w16 w16_b r16_0 r16_0_b rst_n vdd vss dlatch_r
-* register 4, reset to 31
-xr4_5 data5 w4 w4_b r4_5 r4_5_b rst_n vdd vss dlatch_r
-xr4_4 data4 w4 w4_b r4_4 r4_4_b rst vdd vss dlatch_s
-xr4_3 data3 w4 w4_b r4_3 r4_3_b rst vdd vss dlatch_s
+xr16_0 data0 w16 w16_b r16_0 r16_0_b rst vdd vss dlatch_s
+* register 4, reset to 38
+xr4_5 data5 w4 w4_b r4_5 r4_5_b rst vdd vss dlatch_s
+xr4_4 data4 w4 w4_b r4_4 r4_4_b rst_n vdd vss dlatch_r
+xr4_3 data3 w4 w4_b r4_3 r4_3_b rst_n vdd vss dlatch_r
 xr4_2 data2 w4 w4_b r4_2 r4_2_b rst vdd vss dlatch_s
 xr4_1 data1 w4 w4_b r4_1 r4_1_b rst vdd vss dlatch_s
-xr4_0 data0 w4 w4_b r4_0 r4_0_b rst vdd vss dlatch_s
-* register 1, reset to 24
-xr1_5 data5 w1 w1_b r1_5 r1_5_b rst_n vdd vss dlatch_r
-xr1_4 data4 w1 w1_b r1_4 r1_4_b rst vdd vss dlatch_s
-xr1_3 data3 w1 w1_b r1_3 r1_3_b rst vdd vss dlatch_s
-xr1_2 data2 w1 w1_b r1_2 r1_2_b rst_n vdd vss dlatch_r
+xr4_0 data0 w4 w4_b r4_0 r4_0_b rst_n vdd vss dlatch_r
+* register 1, reset to 36
+xr1_5 data5 w1 w1_b r1_5 r1_5_b rst vdd vss dlatch_s
+xr1_4 data4 w1 w1_b r1_4 r1_4_b rst_n vdd vss dlatch_r
+xr1_3 data3 w1 w1_b r1_3 r1_3_b rst_n vdd vss dlatch_r
+xr1_2 data2 w1 w1_b r1_2 r1_2_b rst vdd vss dlatch_s
 xr1_1 data1 w1 w1_b r1_1 r1_1_b rst_n vdd vss dlatch_r
 xr1_0 data0 w1 w1_b r1_0 r1_0_b rst_n vdd vss dlatch_r
 

@@ -114,26 +114,44 @@ def test_threshold_error_unequal_polarities_both_orders():
     assert measure.threshold_error(0.0, -16.1, 16.6, 16) == pytest.approx(0.6)
 
 
-SERVO_LOG = """servo pretrim code=96 low=8186 high=8192 clipped=0
-servo pretrim code=80 low=3898 high=3904 clipped=0
+SERVO_LOG = """servo pretrim code=80 low=3898 high=3904 clipped=0
 servo pretrim code=112 low=12396 high=12402 clipped=0
 servo calibrated
+servo trimmed code=96 low=8186 high=8192 clipped=0
 servo trimmed code=80 low=4091 high=4096 clipped=0
 servo trimmed code=112 low=12283 high=12288 clipped=1
 servo done
 """
 
+# levels in LSB of every transition at its ideal place, zeros after trim
+IDEAL = {("trimmed", 96): 32.0, ("trimmed", 104): 40.0, ("trimmed", 106): 42.0,
+         **{(phase, code): code - 64.0 for phase in ("pretrim", "trimmed") for code in (80, 112, 100, 108, 105, 107)}}
+
+
+def servo_log(levels, clipped=()):
+    """A servo log with a 6/256 LSB interval centred on each level, in the servo's order."""
+    order = sorted(levels, key=lambda key: (key[0] == "trimmed", key[1] not in (96, 104, 106)))
+    lines = []
+    for phase, code in order:
+        centre = round(levels[phase, code] * 256)
+        flag = int((phase, code) in clipped)
+        lines.append(f"servo {phase} code={code} low={centre - 3} high={centre + 3} clipped={flag}")
+    return "\n".join(lines) + "\nservo done\n"
+
 
 def test_servo_levels_read_the_middle_of_each_interval():
     levels = measure.servo_levels(SERVO_LOG)
-    assert levels["pretrim", 96] == (pytest.approx(8189 / 256), False)
+    assert levels["trimmed", 96] == (pytest.approx(8189 / 256), False)
+    assert levels["pretrim", 80] == (pytest.approx(3901 / 256), False)
     assert levels["trimmed", 112] == (pytest.approx(12285.5 / 256), True)
 
 
-@pytest.mark.parametrize("line", ["servo pretrim code=96 low=8186 high=81x2 clipped=0",
-                                  "servo pretrim code=96 low=8192 high=8186 clipped=0",
-                                  "servo pretrim code=96 low=8000 high=8192 clipped=0",
-                                  "servo pretrim code=96"])
+@pytest.mark.parametrize("line", ["servo trimmed code=96 low=8186 high=81x2 clipped=0",
+                                  "servo trimmed code=96 low=8192 high=8186 clipped=0",
+                                  "servo trimmed code=96 low=8000 high=8192 clipped=0",
+                                  "servo trimmed code=96 low=8186 high=8192 clipped=2",
+                                  "servo zero code=96 low=8186 high=8192 clipped=0",
+                                  "servo trimmed code=96"])
 def test_servo_levels_reject_garbled_lines(line):
     with pytest.raises(MeasurementError):
         measure.servo_levels(line + "\n")
@@ -141,9 +159,60 @@ def test_servo_levels_reject_garbled_lines(line):
 
 def test_servo_levels_reject_a_repeated_transition():
     with pytest.raises(MeasurementError):
-        measure.servo_levels(SERVO_LOG + "servo pretrim code=96 low=8186 high=8192 clipped=0\n")
+        measure.servo_levels(SERVO_LOG + "servo trimmed code=96 low=8186 high=8192 clipped=0\n")
 
 
 def test_threshold_errors_need_every_transition():
     with pytest.raises(MeasurementError):
         measure.threshold_errors(measure.servo_levels(SERVO_LOG), "pretrim")
+    with pytest.raises(MeasurementError):
+        measure.threshold_errors(measure.servo_levels(""), "trimmed")
+
+
+def test_threshold_errors_from_a_log_both_signs():
+    # before trim the 16-LSB flips sit 16.5 and 16.25 LSB from the zero, after trim 15.75 and 15.875
+    levels = dict(IDEAL)
+    levels["pretrim", 80], levels["pretrim", 112] = 15.5, 48.25
+    levels["trimmed", 80], levels["trimmed", 112] = 16.25, 47.875
+    parsed = measure.servo_levels(servo_log(levels))
+    before = measure.threshold_errors(parsed, "pretrim")
+    after = measure.threshold_errors(parsed, "trimmed")
+    print(f"before {before}, after {after}")
+    assert before[16] == (pytest.approx(0.5, abs=1e-9), False)
+    assert after[16] == (pytest.approx(0.25, abs=1e-9), False)
+    assert after[4][0] == pytest.approx(0.0, abs=1e-9) and after[1][0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("minus, plus", [(36.25, 44.125), (35.875, 43.75)])
+def test_threshold_errors_from_a_log_both_orders(minus, plus):
+    # the worse flip is 0.25 LSB off on the minus side in one case and the plus side in the other
+    levels = dict(IDEAL)
+    levels["trimmed", 100], levels["trimmed", 108] = minus, plus
+    error, clipped = measure.threshold_errors(measure.servo_levels(servo_log(levels)), "trimmed")[4]
+    assert error == pytest.approx(0.25, abs=1e-9)
+    assert not clipped
+
+
+def test_threshold_errors_take_the_zeros_after_trim():
+    # a zero measured only before trim is not used, so the old order of the log fails
+    levels = dict(IDEAL)
+    zero = levels.pop(("trimmed", 104))
+    levels["pretrim", 104] = zero
+    parsed = measure.servo_levels(servo_log(levels))
+    for phase in ("pretrim", "trimmed"):
+        with pytest.raises(MeasurementError):
+            measure.threshold_errors(parsed, phase)
+
+    # a zero after trim 0.5 LSB above its place moves both phases' 4-LSB errors to 0.5
+    levels = dict(IDEAL)
+    levels["trimmed", 104] = 40.5
+    parsed = measure.servo_levels(servo_log(levels))
+    assert measure.threshold_errors(parsed, "pretrim")[4][0] == pytest.approx(0.5, abs=1e-9)
+    assert measure.threshold_errors(parsed, "trimmed")[4][0] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_threshold_errors_reject_a_clipped_zero_and_flag_a_clipped_flip():
+    with pytest.raises(MeasurementError):
+        measure.threshold_errors(measure.servo_levels(servo_log(IDEAL, clipped=[("trimmed", 106)])), "trimmed")
+    errors = measure.threshold_errors(measure.servo_levels(servo_log(IDEAL, clipped=[("trimmed", 107)])), "trimmed")
+    assert errors[1][1] and not errors[4][1] and not errors[16][1]

@@ -1,5 +1,7 @@
 """The transition servo against a converter model with known transitions."""
 
+import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,6 +12,8 @@ from pestle import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB256 = measure.SERVO_SCALE
+CODES = {"zero16": 96, "minus16": 80, "plus16": 112, "zero4": 104, "minus4": 100, "plus4": 108,
+         "zero1": 106, "minus1": 105, "plus1": 107}
 
 
 def run_servo(tmp_path, *flags, **levels):
@@ -26,17 +30,31 @@ def run_servo(tmp_path, *flags, **levels):
     return result.stdout
 
 
+def frames_used(log):
+    """Frames the servo took in the model, from the testbench's last line."""
+    match = re.search(r"^servo_tb: done in (\d+) frames$", log, re.M)
+    assert match, "the testbench did not report its frames"
+    return int(match[1])
+
+
+def load_thresh():
+    spec = importlib.util.spec_from_file_location("thresh", ROOT / "benches/thresh.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def test_levels_within_resolution(tmp_path):
     truth = {"zero16": 32.1, "minus16": 15.3, "plus16": 48.5, "zero4": 39.8, "minus4": 36.4,
              "plus4": 43.5, "zero1": 42.05, "minus1": 41.1, "plus1": 42.9}
     levels = measure.servo_levels(run_servo(tmp_path, **truth))
-    codes = {"zero16": 96, "minus16": 80, "plus16": 112, "zero4": 104, "minus4": 100, "plus4": 108,
-             "zero1": 106, "minus1": 105, "plus1": 107}
-    # zeros to 0.03 LSB, flips before trim to 0.05 LSB
+    # zeros after trim to 0.03 LSB, flips before trim to 0.05 LSB
     for name, value in truth.items():
-        level, clipped = levels["pretrim", codes[name]]
+        zero = name.startswith("zero")
+        level, clipped = levels["trimmed" if zero else "pretrim", CODES[name]]
         assert not clipped
-        assert level == pytest.approx(value, abs=0.03 if name.startswith("zero") else 0.05)
+        assert level == pytest.approx(value, abs=0.03 if zero else 0.05)
+    assert not any(("pretrim", CODES[name]) in levels for name in truth if name.startswith("zero"))
 
 
 def test_errors_before_and_after_trim(tmp_path):
@@ -50,6 +68,15 @@ def test_errors_before_and_after_trim(tmp_path):
     assert after[16][0] == pytest.approx(0.1, abs=0.03)
     assert after[1][0] == pytest.approx(0.3, abs=0.03)
     assert after[4][0] == pytest.approx(0.0, abs=0.03)
+
+
+def test_both_phases_use_the_zeros_after_trim(tmp_path):
+    # the 4-LSB zero moves by 0.5 LSB with the trim, and the flips sit 4 LSB from its trimmed place
+    levels = measure.servo_levels(run_servo(
+        tmp_path, zero4=40.5, tzero4=40.0, minus4=36.0, plus4=44.0, tminus4=35.7, tplus4=44.1))
+    assert levels["trimmed", 104][0] == pytest.approx(40.0, abs=0.03)
+    assert measure.threshold_errors(levels, "pretrim")[4][0] == pytest.approx(0.0, abs=0.06)
+    assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.3, abs=0.03)
 
 
 def test_errors_with_the_worse_side_swapped(tmp_path):
@@ -69,9 +96,28 @@ def test_transition_outside_its_window_is_flagged(tmp_path):
     assert error == pytest.approx(0.75, abs=0.03)
 
 
-def test_zeros_only_skips_the_flips_before_trim(tmp_path):
-    levels = measure.servo_levels(run_servo(tmp_path, "+zeros_only", tminus4=35.8, tplus4=44.1))
-    assert ("pretrim", 96) in levels and ("pretrim", 80) not in levels
+def test_skip_pretrim_measures_the_zeros_and_the_flips_after_trim(tmp_path):
+    levels = measure.servo_levels(run_servo(tmp_path, "+skip_pretrim", tminus4=35.8, tplus4=44.1))
+    assert ("trimmed", 96) in levels and ("trimmed", 80) in levels
+    assert not any(phase == "pretrim" for phase, code in levels)
     assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.2, abs=0.03)
     with pytest.raises(measure.MeasurementError):
         measure.threshold_errors(levels, "pretrim")
+
+
+@pytest.mark.parametrize("flags, name", [((), "FRAMES"), (("+skip_pretrim",), "FRAMES_SKIP_PRETRIM")])
+def test_bench_simulates_the_whole_schedule(tmp_path, flags, name):
+    # the model calibrates in 27 frames, as the engine does, and the bench keeps a few frames spare
+    frames = frames_used(run_servo(tmp_path, *flags))
+    simulated = getattr(load_thresh(), name)
+    print(f"{name}: servo {frames} frames, bench {simulated}")
+    assert frames + 2 <= simulated <= frames + 6
+
+
+def test_servo_verilates():
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    result = subprocess.run(["verilator", "--lint-only", str(ROOT / "benches/servo.sv")],
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0

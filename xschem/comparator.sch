@@ -13,13 +13,13 @@ C {opin.sym} -200 160 0 0 {name=p5 lab=outn}
 C {opin.sym} -200 200 0 0 {name=p6 lab=valid}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 280 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Minp L=1.2 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Minp L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pre_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {area for 1 mV offset sigma} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=Minn L=1.2 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small gate charge on the floating top plates} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=Minn L=0.5 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=pre_n}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=tail}
@@ -168,3 +168,9 @@ C {lab_pin.sym} 1300 1010 0 1 {name=l109 lab=stack_b}
 C {lab_pin.sym} 1260 1040 0 0 {name=l110 lab=det_p}
 C {lab_pin.sym} 1300 1070 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1300 1040 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1040 0 0 {name=Mtailpre L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 1 {name=l200 lab=tail}
+C {lab_pin.sym} 1580 1040 0 0 {name=l201 lab=clkc}
+C {lab_pin.sym} 1620 1010 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 1620 1040 0 1 {name=l203 lab=vdd}
+T {tail to vdd in reset: no input channel, so the top plates see a small fixed load} 1640 1080 0 0 0.2 0.2 {}

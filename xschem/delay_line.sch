@@ -36,35 +36,35 @@ C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=ramp}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=sel0}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=leg0}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=Mleg0 L=1.2 W=12.3 nf=1 mult=1 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mleg0 L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=leg0}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=foot}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
-T {C2 leg: sets the 16-LSB step; lvt tracks the winning input at 100 mV above vcm} 1000 40 0 0 0.2 0.2 {}
+T {C2 leg, a replica of the comparator input device at vcm; width sets the 16-LSB code} 1000 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Msel1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=ramp}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=sel1}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=leg1}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vss}
 T {narrow: slows C3 and C4 at ss_cold} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=Mleg1 L=1.2 W=7.7 nf=1 mult=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mleg1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=leg1}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=vcm}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=foot}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
-T {C3 leg} 1640 40 0 0 0.2 0.2 {}
+T {C3 leg, width centres the 4-LSB code} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Msel2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=ramp}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=sel2}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=leg2}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 260 0 0 {name=Mleg2 L=1.2 W=5.8 nf=1 mult=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=Mleg2 L=0.5 W=6.2 nf=1 mult=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=leg2}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=vcm}
 C {lab_pin.sym} 340 290 0 1 {name=l31 lab=foot}
 C {lab_pin.sym} 340 260 0 1 {name=l32 lab=vss}
-T {C4 leg} 360 300 0 0 0.2 0.2 {}
+T {C4 leg, width centres the 1-LSB code} 360 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 260 0 0 {name=Cbase1 W=1.26 L=1.26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l33 lab=ramp}
 C {lab_pin.sym} 640 290 0 1 {name=l34 lab=base1}

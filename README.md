@@ -22,7 +22,7 @@ RESULTS_TABLE
 
 ## Building and testing
 
-You need the machine's tools on PATH: ngspice 45 (with d_cosim and the Icarus shim), Icarus Verilog, xschem, Yosys with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the machine's tools on PATH: ngspice 45 (with d_cosim, its Icarus shim and vlnggen), Icarus Verilog, Verilator with a C++ compiler (for the threshold servo), xschem, Yosys with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
 make        # netlist every xschem leaf and build the engine's cosimulation images

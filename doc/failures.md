@@ -30,13 +30,21 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Delays quantized to 1 ps.** Absolute-time measures keep six significant digits at about 1 us, so the benches use trig and targ measures.
 
-**The core failed on floating top plates.** The block benches drove the comparator inputs through 50 ohm. In the converter the top plates float, and the 24/1.2 um input pair moved 0.1 V of common mode and a quarter of the residue while it evaluated, and kept a channel in reset, which added 100 to 200 fF to each top plate. Every DAC step came out about 9 percent small, and the calibration engine found g = 0 at every code, so all three searches ended at 63. The benches now load the comparator with the sampler and both arrays, the residue is applied through the DAC, and the comparator was redesigned for small top-plate charge (see below).
+**The core failed on floating top plates.** The block benches drove the comparator inputs through 50 ohm. In the converter the top plates float, and the 24/1.2 um input pair moved 0.1 V of common mode and a quarter of the residue while it evaluated, and kept a channel in reset, which added 100 to 200 fF to each top plate. Every DAC step came out about 9 percent small, and the calibration engine found g = 0 at every code, so all three searches ended at 63. The benches now load the comparator with the sampler and both arrays, and the residue is applied through the DAC. The input pair is now 10/0.5 um, and a small pfet pulls the tail to vdd in reset, so the input devices carry no channel between decisions. The b2 step now comes within 0.5 percent of 16 LSB, and the delay line's legs became replicas of the new input device.
 
 **Reference taken with an idle comparator.** The reference run measured the b1 step with a comparator that had never been clocked, whose input devices had no channel, so Vr came out about 6 percent low. The run now plays three frames with the comparator clocked and reads the step in reset at the start of C1 and C2.
 
+**Block benches tuned on a netlist without the stress parameters.** A scratch copy of the comparator left out xschem's sa, sb and sd of zero, and the trim codes it gave were 16 codes higher than those of the netlisted cell. Sizes are now tuned on the netlist that xschem writes.
+
 ## Whole-converter simulation
 
-**Time comparator wrong with a 100 ps maximum step.** With the block bench's 10 ps step replaced by 100 ps, the flip codes moved by up to 17 codes and the two polarities of a 6 mV offset split by 25 codes, because the slow first-stage and delay ramps were integrated too coarsely. A 20 ps step, or a tighter charge tolerance, kept them within one code.
+**Time comparator wrong with a 100 ps maximum step.** With the block bench's 20 ps step replaced by 100 ps, the flip codes moved by up to 20 codes and the order of the two offset polarities reversed, because the slow first-stage and delay ramps were integrated too coarsely. A charge tolerance of 1e-15 C brings the trimmed codes within 4 codes of the 20 ps run at 60 percent of its CPU time. In the whole converter at tt, the default tolerance gave a 16-LSB trim 3 codes from that of the tighter one and one more wrong staircase code, so conv uses the tighter tolerance at 1.8 times the CPU time. thresh keeps the default, because it reads the thresholds in the same run as the trim and its limits are wider.
+
+**Timestep too small under mismatch.** Three of the four mismatch samples of the threshold bench stopped 30 to 55 ns into the run at a clock edge, with KLU reporting trouble at the sampler's cal buffer. The same deck ran without KLU. A 1e12 ohm shunt on every node (rshunt) keeps KLU's matrix regular, and its time constant on the top plates is far longer than a run.
+
+**Two co-simulations crashed ngspice.** The engine and the threshold servo were both Icarus images, and one ngspice process can load Icarus only once, so ngspice stopped with signal 11. The servo is now built with Verilator through vlnggen. Two d_cosim instances at the same irreversible place also crashed ngspice, so the servo has its own place.
+
+**Staircase codes 16 and 111 one code off at tt.** With every threshold trimmed, the two inputs whose C2 residue is 15.5 LSB came out one code high in magnitude. The sampler's gain of 1.0036 made the residue of a 47.5 LSB input about 0.17 LSB larger than the DAC's, whose steps the thresholds are trimmed with, and that used up most of the 0.5 LSB margin. The benches now set Vr for a b1 step of 32 LSB times the sampler's gain, measured in the same reference run, so that the whole converter has a gain of one.
 
 ## Sampler and DAC
 

@@ -49,9 +49,9 @@ Three 6-bit registers of static latches, written at a rising clock edge: while w
 
 | Register | Reset value | Cycle |
 |---|---|---|
-| 16 | 32 | C2 |
-| 4 | 31 | C3 |
-| 1 | 24 | C4 |
+| 16 | 49 | C2 |
+| 4 | 38 | C3 |
+| 1 | 36 | C4 |
 
 sel0, sel1 and sel2 are high from the fall of the cycle before C2, C3 or C4 to the fall of that cycle, so code and sel change only while the delay line is idle. code is register 4 while sel1 is high, register 1 while sel2 is high, and register 16 otherwise, through transmission gates.
 
@@ -63,7 +63,7 @@ benches/sar_seq.py drives the sequencer with a bench-side comparator: six frames
 |---|---|---|---|---|
 | seq_wrong_bits | 0 | 0 | 0 | 0 |
 | seq_wrong_controls | 0 | 0 | 0 | 0 |
-| seq_clkc_after_sampler_ns | 0.219 | 0.294 | 0.303 | 0.149 |
-| seq_clkc_delay_ns (C1) | 0.713 | 0.961 | 1.032 | 0.486 |
+| seq_clkc_after_sampler_ns | 0.276 | 0.378 | 0.388 | 0.185 |
+| seq_clkc_delay_ns (C1) | 0.770 | 1.045 | 1.117 | 0.522 |
 
-The figures come from `signoff sim signoff/pestle_sar.toml sar_seq --corner C` for each corner.
+The figures come from `signoff sim signoff/pestle_sar.toml sar_seq --corner tt,ss_hot,ss_cold,ff_cold -j 4`.
