@@ -174,9 +174,8 @@ def reference_gain_deck(corner, vr_test=0.8, frames=3, gain_level=48 * LSB):
 def reference_for_b1(corner):
     """Vr that makes the b1 step 32 LSB at the top plates times the sampler's gain.
 
-    The reference then gives the whole converter a gain of one, as a system sets
-    its reference, so the sampler's gain error does not move the residues of
-    large inputs against the thresholds, which are trimmed through the DAC.
+    The gain is read at +48 and -48 LSB in the same run, so that the reference
+    aims the whole converter at a gain of one, as a system sets its reference.
     Returns Vr, the step per volt of Vr and the sampler's gain.
     """
     vr_test = 0.8

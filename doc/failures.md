@@ -44,7 +44,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Two co-simulations crashed ngspice.** The engine and the threshold servo were both Icarus images, and one ngspice process can load Icarus only once, so ngspice stopped with signal 11. The servo is now built with Verilator through vlnggen. Two d_cosim instances at the same irreversible place also crashed ngspice, so the servo has its own place.
 
-**Staircase codes 16 and 111 one code off at tt.** With every threshold trimmed, the two inputs whose C2 residue is 15.5 LSB came out one code high in magnitude. The sampler's gain of 1.0036 made the residue of a 47.5 LSB input about 0.17 LSB larger than the DAC's, whose steps the thresholds are trimmed with, and that used up most of the 0.5 LSB margin. The benches now set Vr for a b1 step of 32 LSB times the sampler's gain, measured in the same reference run, so that the whole converter has a gain of one.
+**Staircase codes 16 and 111 one code off at tt.** With every threshold trimmed, the two inputs whose C2 residue is 15.5 LSB come out one code high in magnitude, so the 16-LSB threshold acts about 0.5 LSB low in conversion frames against the calibration frames that set it. It held with the tighter charge tolerance, so it is not numerical. In the clean-clone CI run of commit ebec848, thresh at tt puts the C2 voltage-comparator zero at 31.66 LSB instead of 32 and the plus 16-LSB flip at 47.38 LSB, so the b1 step acts about 1 percent short of 32 LSB of input in conversion frames. The sampler's gain of 1.0036 at 48 LSB accounts for only about 0.17 LSB of it. The benches now set Vr for a b1 step of 32 LSB times that gain, measured in the same reference run, but the two codes stay wrong, and at ss_hot, where the reference run reads a gain of 0.981, large inputs come out one code high. The reference run drives the sampler from bench sources and the converter through the sequencer, which may be why the two gains differ. That is not checked yet, and the miss is listed in signoff/pending.
 
 ## Sampler and DAC
 
