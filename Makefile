@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 ENGINE_RTL := rtl/cal_engine.sv rtl/cal_engine_view.sv
 
-.PHONY: all netlists cosim sim test clean
+.PHONY: all netlists cosim sim test blocks crossed convergence convergence-nominal convergence-tight clean
 
 all: netlists cosim
 
@@ -44,6 +44,24 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pestle_sar.toml
+
+# Longer runs outside CI, each recorded in doc/ with its figures
+
+# block benches at the four locked corners
+BLOCK_BENCHES := sampler cdac sampler_hd comparator delay_line core_trim sar_seq
+blocks: all
+	signoff sim signoff/pestle_sar.toml $(BLOCK_BENCHES) --corner tt,ss_hot,ss_cold,ff_cold --out build/blocks -j 8
+
+# shortest bench of each block at the crossed corners
+crossed: all
+	signoff sim benches/crossed.toml sampler cdac comparator delay_line core_trim sar_seq --out build/crossed -j 8
+
+# conv at tt with the benches' tolerances and with each of them four times tighter (make -j2)
+convergence: convergence-nominal convergence-tight
+convergence-nominal: all
+	signoff sim signoff/pestle_sar.toml conv --corner tt --out build/convergence/nominal
+convergence-tight: all
+	signoff sim signoff/pestle_sar.toml conv --corner tt --at tighten=4 --out build/convergence/tight
 
 clean:
 	rm -rf build

@@ -1,12 +1,12 @@
 Comparator on the floating top plates
 .param lsb=12.5m
-.param vr0=0.97
+.include reference.spice
 .include ../spice/cdac.spice
 
 * Frames of five 5 ns cycles: SAMPLE, then C1 to C4 with clkc high from 0.45 to 2.9 ns.
 *   0     no clkc, b2 steps in reset for the input capacitance before any evaluation
 *   1     calibration frame at +T, the first evaluations
-*   2     b1 steps after C1 at zero input, for the reference
+*   2     b1 steps after C1 at zero input, for the gain
 *   3, 4  calibration frames at +T and -T to settle the periodic state
 *   5, 6  calibration frames at +T and -T, the main decision times
 *   7, 8  no DAC move, sampled +0.1 and -0.1 LSB
@@ -14,14 +14,14 @@ Comparator on the floating top plates
 *   10    no clkc, b2 steps in reset after evaluations
 *   11-22 calibration frames with a sampled offset, for the slopes in C2, C3 and C4
 
-* supplies and references
+* supplies and the fixed reference
 vsup vdd 0 {vdd}
 vcomp vddc 0 {vdd}
 vcmsrc vcm_src 0 0.9
 rcm vcm_src vcm 5
-vrefp_src vrefp_src 0 {0.9 + vr0/2}
+vrefp_src vrefp_src 0 {0.9 + vr/2}
 rrefp vrefp_src vrefp 5
-vrefn_src vrefn_src 0 {0.9 - vr0/2}
+vrefn_src vrefn_src 0 {0.9 - vr/2}
 rrefn vrefn_src vrefn 5
 
 * sampled level of each frame, in LSB, through 50 ohm
@@ -113,30 +113,34 @@ cwire_clkc clkc 0 8f
 cwire_clkt clkt 0 3f
 cwire_valid valid 0 5f
 
-* sequencer loads: flip-flop inputs on outp and outn, a NAND2 input on valid, an inverter on g
-xlpp outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlpn outp_b outp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnp outn_b outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlnn outn_b outn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnap nand_y valid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnbp nand_y vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnan nand_y valid nand_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnbn nand_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlgp g_b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlgn g_b g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sign register: a TSPC input on outp, clocked at the window close, and a matched dummy on outn
+* The dummy is the same TSPC cell. A plain gate load there moved the flip of g by 6 ps between polarities at ff_cold.
+vsclk sclk_src 0 pulse(0 {vdd} 2.2n 50p 50p 2.6n 5n)
+rsclk sclk_src sclk 50
+xsreg outp sclk sq vdd 0 tcomp
+xsdummy outn sclk sqd vdd 0 tcomp
+
+* sequencer loads on valid and g: a NAND2 input and an inverter
+xnap nand_y valid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnbp nand_y vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnan nand_y valid nand_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnbn nand_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xlgp g_b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xlgn g_b g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 .control
 save v(vdd) v(topp) v(topn) v(clkc) v(valid) v(outp) v(outn) i(vcomp) i(vprobep) i(vproben)
-+ v(xcmp.pre_p) v(xcmp.pre_n) v(xcmp.lat_p) v(xcmp.lat_n) v(xcmp.tail)
-let failures = 0
-
-* run to the SAMPLE after the b1 frame, then set the reference so that b1 steps 32 LSB
-stop when time = 76n
++ v(xcmp.pre_p) v(xcmp.pre_n) v(xcmp.tail)
 tran 10p 575n
+let failures = 0
 let vddv = v(vdd)[0]
 let half = vddv/2
 let low10 = 0.1*vddv
 let rdiff = v(topp) - v(topn)
+let cm = (v(topp) + v(topn))/2
+let lsbv = 12.5e-3
+
+* b1 step at zero input, against its 32 LSB
 let tr1 = -1
 let tr2 = -1
 meas tran tr1 when v(clkc)=$&low10 rise=1 td=55n
@@ -147,48 +151,33 @@ if tr1 < 0 or tr2 < 0
 end
 meas tran rb1a find rdiff at=$&tr1
 meas tran rb1b find rdiff at=$&tr2
-let b1_step_mv = (rb1a - rb1b)*1e3
-let vr = 0.97*0.4/(rb1a - rb1b)
-let vrp = 0.9 + vr/2
-let vrn = 0.9 - vr/2
-echo "b1_step_at_vr0_mv = $&b1_step_mv"
-echo "vr_v = $&vr"
-alter vrefp_src dc = $&vrp
-alter vrefn_src dc = $&vrn
-delete all
-resume
+let b1_step_lsb = (rb1a - rb1b)/lsbv
+echo "b1_step_lsb = $&b1_step_lsb"
 
-let vddv = v(vdd)[0]
-let half = vddv/2
-let low10 = 0.1*vddv
-let rdiff = v(topp) - v(topn)
-let cm = (v(topp) + v(topn))/2
-let lsbv = 12.5e-3
-
-* decision time, residue and common mode around each evaluation from frame 5 on
+* decision time, residue, common mode and drawn charge around each evaluation from frame 5 on
 let ncyc = 115
 let tdec = vector(ncyc)*0
 let rpre = vector(ncyc)*0
-let cmpre = vector(ncyc)*0
 let kick = vector(ncyc)*0
 let cmkick = vector(ncyc)*0
+let qdrawn = vector(ncyc)*0
 let k = 25
 while k < ncyc
   let cs = k*5e-9
   let phase = k - 5*floor(k/5)
   let frame = floor(k/5)
   if phase > 0 and frame ne 10
-    let tc = -1
-    let tv = -1
     let tl = -1
+    let tv = -1
+    let tdk = -1
     meas tran tl when v(clkc)=$&low10 rise=1 td=$&cs
-    meas tran tc when v(clkc)=$&half rise=1 td=$&cs
     meas tran tv when v(valid)=$&half rise=1 td=$&cs
-    if tc < 0 or tv < 0 or tl < 0 or tv > cs + 5e-9
+    meas tran tdk trig v(clkc) val=$&half rise=1 td=$&cs targ v(valid) val=$&half rise=1 td=$&cs
+    if tl < 0 or tv < 0 or tdk <= 0 or tv > cs + 5e-9
       echo "error: no decision in cycle $&k"
       let failures = failures + 1
     else
-      let tdec[k] = (tv - tc)*1e12
+      let tdec[k] = tdk*1e12
       meas tran r0 find rdiff at=$&tl
       meas tran cm0 find cm at=$&tl
       meas tran rhi max rdiff from=$&tl to=$&tv
@@ -196,10 +185,12 @@ while k < ncyc
       let tend = cs + 2.9e-9
       meas tran cmhi max cm from=$&tl to=$&tend
       meas tran cmlo min cm from=$&tl to=$&tend
+      meas tran qp integ i(vprobep) from=$&tl to=$&tv
+      meas tran qn integ i(vproben) from=$&tl to=$&tv
       let rpre[k] = r0
-      let cmpre[k] = cm0
       let kick[k] = max(abs(rhi - r0), abs(rlo - r0))
       let cmkick[k] = max(abs(cmhi - cm0), abs(cmlo - cm0))
+      let qdrawn[k] = (qp + qn)/2
     end
   end
   let k = k + 1
@@ -222,8 +213,39 @@ echo "t_p1_ps = $&t_p1_ps"
 echo "t_m1_ps = $&t_m1_ps"
 echo "t_p01_ps = $&t_p01_ps"
 echo "t_m01_ps = $&t_m01_ps"
-let dpol16_ps = t_p16_ps - t_m16_ps
+
+* polarity difference at 16 and 1 LSB, the largest over valid crossing 25, 50 and 75 percent,
+* because the time comparator samples valid below its midpoint
+let dpol = vector(2)*0
+let pair = 0
+while pair < 2
+  let kp = 27 + 2*pair
+  let km = 32 + 2*pair
+  let lvl = 1
+  while lvl < 4
+    let vl = 0.25*lvl*vddv
+    let csp = kp*5e-9
+    let csm = km*5e-9
+    let tpl = -1
+    let tml = -1
+    meas tran tpl trig v(clkc) val=$&half rise=1 td=$&csp targ v(valid) val=$&vl rise=1 td=$&csp
+    meas tran tml trig v(clkc) val=$&half rise=1 td=$&csm targ v(valid) val=$&vl rise=1 td=$&csm
+    if tpl <= 0 or tml <= 0
+      echo "error: no valid crossing for the polarity difference"
+      let failures = failures + 1
+    end
+    let dpol[pair] = max(dpol[pair], abs(tpl - tml)*1e12)
+    let lvl = lvl + 1
+  end
+  let pair = pair + 1
+end
+
+* Print it unsigned and rounded to 1 fs. A perfectly mirrored netlist gives equal times, and their
+* difference is then rounding noise of about 1e-11 ps.
+let dpol16_ps = floor(dpol[0]*1000 + 0.5)/1000
+let dpol1_ps = floor(dpol[1]*1000 + 0.5)/1000
 echo "dpol16_ps = $&dpol16_ps"
+echo "dpol1_ps = $&dpol1_ps"
 
 * slopes from residues an octave apart, mean of both polarities
 let s16_ps = (tdec[67] + tdec[72] - tdec[57] - tdec[62])/(2*0.693147)
@@ -245,7 +267,7 @@ echo "r_m16_lsb = $&r_m16_lsb"
 echo "r_p4_lsb = $&r_p4_lsb"
 echo "r_p1_lsb = $&r_p1_lsb"
 
-* kickback up to the decision at 16 LSB, in percent of the residue
+* residue lost up to the decision, in percent of the residue
 let kick16_pct = 100*max(kick[27]/abs(rpre[27]), kick[32]/abs(rpre[32]))
 let kick4_pct = 100*max(kick[28]/abs(rpre[28]), kick[33]/abs(rpre[33]))
 let kick1_pct = 100*max(kick[29]/abs(rpre[29]), kick[34]/abs(rpre[34]))
@@ -254,6 +276,12 @@ echo "kick4_pct = $&kick4_pct"
 echo "kick1_pct = $&kick1_pct"
 let cm_kick_mv = 1e3*vecmax(cmkick)
 echo "cm_kick_mv = $&cm_kick_mv"
+
+* charge drawn from each plate from the clkc rise to the decision, mean of both plates
+let q16_fc = 1e15*max(qdrawn[27], qdrawn[32])
+let q1_fc = 1e15*max(qdrawn[29], qdrawn[34])
+echo "q16_fc = $&q16_fc"
+echo "q1_fc = $&q1_fc"
 
 * residue after each reset against the one before C2, because the sampler is still
 * settling when clkc rises in C1

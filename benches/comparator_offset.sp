@@ -1,22 +1,25 @@
 Comparator offset of one mismatch sample on the floating top plates
-* Runs with plain ngspice from build/core/offset, one seed a run (see the core document).
+* Runs with plain ngspice from a folder three levels below the project root (build/NAME/offset/seedN),
+* one seed a run (see Time-comparator core, Offset and mismatch).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .option seed=1
-.include ../../xschem/comparator.spice
-.include ../../xschem/sampler.spice
-.include ../../xschem/dac_switch.spice
-.include ../../xschem/inv4.spice
-.include ../../../spice/cdac.spice
+.include ../../../xschem/comparator.spice
+.include ../../../xschem/sampler.spice
+.include ../../../xschem/dac_switch.spice
+.include ../../../xschem/inv4.spice
+.include ../../../xschem/tcomp.spice
+.include ../../../../spice/cdac.spice
+.include ../../../../benches/reference.spice
 .temp 27
 .param vdd=1.8
 
-* supplies and references, the bottom plates stay at vcm
+* supplies and the fixed reference, the bottom plates stay at vcm
 vsup vdd 0 {vdd}
 vcmsrc vcm_src 0 0.9
 rcm vcm_src vcm 5
-vrefp_src vrefp_src 0 1.385
+vrefp_src vrefp_src 0 {0.9 + vr/2}
 rrefp vrefp_src vrefp 5
-vrefn_src vrefn_src 0 0.415
+vrefn_src vrefn_src 0 {0.9 - vr/2}
 rrefn vrefn_src vrefn 5
 
 * sampled differential level, set by the search
@@ -46,11 +49,10 @@ xckdrv ckin clkc vdd 0 inv4
 
 xcmp topp topn clkc outp outn valid vdd 0 comparator
 
-* equal loads on the outputs
-xlpp outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlpn outp_b outp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnp outn_b outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlnn outn_b outn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sign register loads: a TSPC input on outp and the same cell as a matched dummy on outn
+vsclk sclk 0 0
+xsreg outp sclk sq vdd 0 tcomp
+xsdummy outn sclk sqd vdd 0 tcomp
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 Core trim codes on the floating top plates
 .param lsb=12.5m
-.param vr0=0.97
-.param offset=7.8m
+* three times the offset sigma over seeds 1 to 30 (Time-comparator core, Offset and mismatch)
+.param offset=4.97m
+.include reference.spice
 .include ../spice/cdac.spice
 .include ../spice/core.spice
 
@@ -9,19 +10,19 @@ Core trim codes on the floating top plates
 * Every frame is a calibration frame: b2 after C1 (16 LSB), b3 and b4 back after C2 (4 LSB),
 * b5 and the calibration cap back after C3 (1 LSB).
 *   0      at +T, the first evaluations
-*   1      b1 steps after C1 at zero input, for the reference
+*   1      b1 steps after C1 at zero input, for the gain
 *   2      at +T to settle the periodic state
 *   3-14   searches, six trials at +T, then six at -T
-*   15-26  the same with a 7.8 mV differential offset (3 sigma) on the sampled level
+*   15-26  the same with a differential offset of 3 sigma on the sampled level
 *   27, 28 the trimmed codes and one code above, for the step
 
-* supplies and references
+* supplies and the fixed reference
 vsup vdd 0 {vdd}
 vcmsrc vcm_src 0 0.9
 rcm vcm_src vcm 5
-vrefp_src vrefp_src 0 {0.9 + vr0/2}
+vrefp_src vrefp_src 0 {0.9 + vr/2}
 rrefp vrefp_src vrefp 5
-vrefn_src vrefn_src 0 {0.9 - vr0/2}
+vrefn_src vrefn_src 0 {0.9 - vr/2}
 rrefn vrefn_src vrefn 5
 
 * sampled level through 50 ohm, offset in frames 15 to 26
@@ -121,24 +122,27 @@ xe2 nsl2 sel2 vdd drive
 
 xcore topp topn clkc vcm code5 code4 code3 code2 code1 code0 sel2 sel1 sel0 outp outn valid g vdd 0 core
 
-* sequencer loads: flip-flop inputs on outp and outn, a NAND2 input on valid, an inverter on g
-xlpp outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlpn outp_b outp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlnp outn_b outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlnn outn_b outn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnap nand_y valid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnbp nand_y vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnan nand_y valid nand_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnbn nand_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlgp g_b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlgn g_b g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sign register: a TSPC input on outp, clocked at the window close, and a matched dummy on outn
+* The dummy is the same TSPC cell. A plain gate load there moved the flip of g by 6 ps between polarities at ff_cold.
+vsclk sclk_src 0 pulse(0 {vdd} 2.2n 50p 50p 2.6n 5n)
+rsclk sclk_src sclk 50
+xsreg outp sclk sq vdd 0 tcomp
+xsdummy outn sclk sqd vdd 0 tcomp
+
+* sequencer loads on valid and g: a NAND2 input and an inverter
+xnap nand_y valid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnbp nand_y vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnan nand_y valid nand_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xnbn nand_s vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xlgp g_b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xlgn g_b g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 .control
 save v(vdd) v(topp) v(topn) v(clkc) v(valid) v(g) v(xcore.clkt)
 let failures = 0
 
-* run to the SAMPLE after the b1 frame, then set the reference so that b1 steps 32 LSB
-stop when time = 51n
+* run to the SAMPLE after the b1 frame and read the b1 step
+stop when time > 51n
 tran 20p 725n
 let vddv = v(vdd)[0]
 let half = vddv/2
@@ -154,12 +158,8 @@ if tr1 < 0 or tr2 < 0
 end
 meas tran rb1a find rdiff at=$&tr1
 meas tran rb1b find rdiff at=$&tr2
-let vr = 0.97*0.4/(rb1a - rb1b)
-let vrp = 0.9 + vr/2
-let vrn = 0.9 - vr/2
-echo "vr_v = $&vr"
-alter vrefp_src dc = $&vrp
-alter vrefn_src dc = $&vrn
+let b1_step_lsb = (rb1a - rb1b)/12.5e-3
+echo "b1_step_lsb = $&b1_step_lsb"
 
 * searches, MSB first as the calibration engine runs them, all three thresholds in each frame
 let current = vector(3)*0
@@ -179,8 +179,9 @@ while frame < 29
   let c = 0
   while c < 4
     let tstop = fs + 7.7e-9 + c*5e-9
+    * Stop just after tstop, because a stop at an exact time was not honoured after the first one.
     delete all
-    stop when time = $&tstop
+    stop when time > $&tstop
     resume
     if c > 0
       let gread[c - 1] = v(g)[length(v(g)) - 1] gt half
@@ -292,6 +293,16 @@ let f = trims[1]
 echo "trim4 = $&f"
 let f = trims[2]
 echo "trim1 = $&f"
+let trims_os = vector(3)*0
+let trims_os[0] = min(floor((found[2] + found[3] + 2)/2), 63)
+let trims_os[1] = min(floor((found[6] + found[7] + 2)/2), 63)
+let trims_os[2] = min(floor((found[10] + found[11] + 2)/2), 63)
+let f = trims_os[0]
+echo "trim16_os = $&f"
+let f = trims_os[1]
+echo "trim4_os = $&f"
+let f = trims_os[2]
+echo "trim1_os = $&f"
 let codemin = min(vecmin(found), vecmin(trims))
 let codemax = max(vecmax(found), vecmax(trims))
 echo "code_min = $&codemin"
@@ -304,15 +315,13 @@ while m < 2
   let c = 0
   while c < 3
     let tstart = (27 + m)*25e-9 + (c + 2)*5e-9
-    let tc = -1
-    let tk = -1
-    meas tran tc when v(clkc)=$&half rise=1 td=$&tstart
-    meas tran tk when v(xcore.clkt)=$&half rise=1 td=$&tstart
-    if tc < 0 or tk < 0 or tk > tstart + 5e-9
+    let tck = -1
+    meas tran tck trig v(clkc) val=$&half rise=1 td=$&tstart targ v(xcore.clkt) val=$&half rise=1 td=$&tstart
+    if tck <= 0 or tck > 4e-9
       echo "error: no clkt in frame $&m cycle $&c"
       let failures = failures + 1
     end
-    let delays[3*m + c] = (tk - tc)*1e12
+    let delays[3*m + c] = tck*1e12
     let c = c + 1
   end
   let m = m + 1

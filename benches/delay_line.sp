@@ -52,10 +52,16 @@ let half = v(vdd)[0]/2
 
 * delay in every cycle; C2 is taken from the last block, after a full pass
 let dly = vector(256)
+let failures = 0
 let k = 0
 while k < 256
   let tstart = k*5e-9
+  let tdelay = -1
   meas tran tdelay trig v(clkc) val=$&half rise=1 td=$&tstart targ v(clkt) val=$&half rise=1 td=$&tstart
+  if tdelay <= 0 or tdelay > 4e-9
+    echo "error: no clkt in cycle $&k"
+    let failures = failures + 1
+  end
   let dly[k] = tdelay*1e12
   let k = k + 1
 end
@@ -94,6 +100,12 @@ while c < 3
   let stats[6*c + 5] = smin gt 0
   let c = c + 1
 end
+let f = dly[192 + 31]
+echo "c2_mid_ps = $&f"
+let f = dly[64 + 31]
+echo "c3_mid_ps = $&f"
+let f = dly[128 + 31]
+echo "c4_mid_ps = $&f"
 let f = stats[0]
 echo "c2_base_ps = $&f"
 let f = stats[1]
@@ -139,5 +151,6 @@ let e_cycle_pj = qline*v(vdd)[0]/192*1e12
 let p40_uw = e_cycle_pj*160e6*1e-6
 echo "e_cycle_pj = $&e_cycle_pj"
 echo "p40_uw = $&p40_uw"
+echo "failures = $&failures"
 .endc
 .end

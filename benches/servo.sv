@@ -3,21 +3,20 @@
 `timescale 1ps/1ps
 
 module servo_view (
-    input  logic [10:0] din,
+    input  logic [9:0]  din,
     output logic [16:0] dq
 );
-    // din = {skip_pretrim, clk, eoc, cal_done, dout[6:0]}, dq = {cal_hold, vid[15:0]}
+    // din = {clk, eoc, cal_done, dout[6:0]}, dq = {cal_hold, vid[15:0]}
     // vid is the differential input in 1/256 LSB, two's complement
     localparam int SCALE = 256;
     localparam int PRETRIM = 6;
     localparam int SEARCHES = 15;
 
-    logic       skip_pretrim;
     logic       clk;
     logic       eoc;
     logic       cal_done;
     logic [6:0] dout;
-    assign {skip_pretrim, clk, eoc, cal_done, dout} = din;
+    assign {clk, eoc, cal_done, dout} = din;
 
     logic               cal_hold = 1'b1;
     logic signed [15:0] vid = '0;
@@ -30,36 +29,37 @@ module servo_view (
         logic [6:0]         code;
         logic signed [15:0] low;
         logic signed [15:0] high;
-        logic [2:0]         steps;
+        logic [3:0]         steps;
     } window_t;
 
     // Return the window of one search, in 1/256 LSB, and its bisection steps
+    // Before trim a flip may lie anywhere in its cycle's residue range, so the windows span it
+    // and the steps give 0.1 LSB. After trim the windows reach 3 LSB to either side of the
+    // nominal flip, and the zeros 1.5 LSB, both to 0.05 LSB.
     function automatic window_t window(input logic [3:0] index);
-        int code, centre, half, steps;
+        int code, low, high, steps;
         window_t result;
         case (index)
-            // before trim: the flips to 0.1 LSB in wide windows
-            4'd0:  begin code = 80;  centre = 16; half = 1536; steps = 7; end
-            4'd1:  begin code = 112; centre = 48; half = 1536; steps = 7; end
-            4'd2:  begin code = 100; centre = 36; half = 768;  steps = 6; end
-            4'd3:  begin code = 108; centre = 44; half = 768;  steps = 6; end
-            4'd4:  begin code = 105; centre = 41; half = 256;  steps = 5; end
-            4'd5:  begin code = 107; centre = 43; half = 256;  steps = 5; end
-            // after trim: the zeros to 0.03 LSB, then the flips in windows just wider than their limits
-            4'd6:  begin code = 96;  centre = 32; half = 192;  steps = 6; end
-            4'd7:  begin code = 104; centre = 40; half = 192;  steps = 6; end
-            4'd8:  begin code = 106; centre = 42; half = 192;  steps = 6; end
-            4'd9:  begin code = 80;  centre = 16; half = 320;  steps = 7; end
-            4'd10: begin code = 112; centre = 48; half = 320;  steps = 7; end
-            4'd11: begin code = 100; centre = 36; half = 192;  steps = 6; end
-            4'd12: begin code = 108; centre = 44; half = 192;  steps = 6; end
-            4'd13: begin code = 105; centre = 41; half = 192;  steps = 6; end
-            default: begin code = 107; centre = 43; half = 192; steps = 6; end
+            4'd0:  begin code = 80;  low = 32 * SCALE - 7168; high = 32 * SCALE - 1024; steps = 8; end
+            4'd1:  begin code = 112; low = 32 * SCALE + 1024; high = 32 * SCALE + 7168; steps = 8; end
+            4'd2:  begin code = 100; low = 40 * SCALE - 1920; high = 40 * SCALE - 128;  steps = 7; end
+            4'd3:  begin code = 108; low = 40 * SCALE + 128;  high = 40 * SCALE + 1920; steps = 7; end
+            4'd4:  begin code = 105; low = 42 * SCALE - 480;  high = 42 * SCALE - 32;   steps = 5; end
+            4'd5:  begin code = 107; low = 42 * SCALE + 32;   high = 42 * SCALE + 480;  steps = 5; end
+            4'd6:  begin code = 96;  low = 32 * SCALE - 384;  high = 32 * SCALE + 384;  steps = 6; end
+            4'd7:  begin code = 104; low = 40 * SCALE - 384;  high = 40 * SCALE + 384;  steps = 6; end
+            4'd8:  begin code = 106; low = 42 * SCALE - 384;  high = 42 * SCALE + 384;  steps = 6; end
+            4'd9:  begin code = 80;  low = 16 * SCALE - 768;  high = 16 * SCALE + 768;  steps = 7; end
+            4'd10: begin code = 112; low = 48 * SCALE - 768;  high = 48 * SCALE + 768;  steps = 7; end
+            4'd11: begin code = 100; low = 36 * SCALE - 768;  high = 36 * SCALE + 768;  steps = 7; end
+            4'd12: begin code = 108; low = 44 * SCALE - 768;  high = 44 * SCALE + 768;  steps = 7; end
+            4'd13: begin code = 105; low = 41 * SCALE - 768;  high = 41 * SCALE + 768;  steps = 7; end
+            default: begin code = 107; low = 43 * SCALE - 768; high = 43 * SCALE + 768; steps = 7; end
         endcase
         result.code = 7'(code);
-        result.low = 16'(centre * SCALE - half);
-        result.high = 16'(centre * SCALE + half);
-        result.steps = 3'(steps);
+        result.low = 16'(low);
+        result.high = 16'(high);
+        result.steps = 4'(steps);
         return result;
     endfunction
 
@@ -70,7 +70,7 @@ module servo_view (
     logic [2:0]         countdown = '0;
     logic               synced = 1'b0;
     logic [3:0]         search = '0;
-    logic [2:0]         step = '0;
+    logic [3:0]         step = '0;
     logic signed [15:0] low = '0;
     logic signed [15:0] high = '0;
     logic               low_moved = 1'b0;
@@ -90,13 +90,22 @@ module servo_view (
     assign next_high = above ? vid : high;
     assign next_low_moved = low_moved || !above;
     assign next_high_moved = high_moved || above;
-    assign last_step = step == current.steps - 3'd1;
+    assign last_step = step == current.steps - 4'd1;
 
     function automatic logic signed [15:0] middle(input logic signed [15:0] bottom,
                                                   input logic signed [15:0] top);
         logic signed [16:0] sum;
         sum = 17'(bottom) + 17'(top);
         return sum[16:1];
+    endfunction
+
+    // Name the end of the window that a transition never left
+    function automatic string outside(input logic moved_low, input logic moved_high);
+        if (!moved_high)
+            return "high";
+        if (!moved_low)
+            return "low";
+        return "none";
     endfunction
 
     // Open a search at the middle of its window
@@ -126,25 +135,23 @@ module servo_view (
             case (state)
                 SYNC: begin
                     synced <= 1'b1;
-                    if (synced && skip_pretrim)
-                        state <= RELEASE;
-                    else if (synced) begin
+                    if (synced) begin
                         state <= PRE;
                         open_search(4'd0);
                     end
                 end
                 PRE, POST: begin
                     if (!last_step) begin
-                        step <= step + 3'd1;
+                        step <= step + 4'd1;
                         low <= next_low;
                         high <= next_high;
                         vid <= middle(next_low, next_high);
                         low_moved <= next_low_moved;
                         high_moved <= next_high_moved;
                     end else begin
-                        $display("servo %s code=%0d low=%0d high=%0d clipped=%0d",
+                        $display("servo %s code=%0d low=%0d high=%0d outside=%s",
                                  state == PRE ? "pretrim" : "trimmed", current.code, next_low, next_high,
-                                 !(next_low_moved && next_high_moved));
+                                 outside(next_low_moved, next_high_moved));
                         if (state == PRE && search == 4'(PRETRIM - 1))
                             state <= RELEASE;
                         else if (search == 4'(SEARCHES - 1)) begin

@@ -58,8 +58,13 @@ def staircase_errors(codes, ideal):
     return int(np.count_nonzero(error)), int(error.max())
 
 
-def calibration_cycles(time, clk, rst_n, cal_done, vdd):
-    """Rising clock edges after reset release, up to and including the one that raised cal_done."""
+def calibration_cycles(time, clk, rst_n, cal_done, cal_fail, vdd):
+    """Rising clock edges after reset release, up to and including the one that raised cal_done.
+
+    A calibration that ends with cal_fail high has not completed, so it fails
+    here. cal_fail is read 1 ns after cal_done rises, since the engine sets
+    both at the same edge.
+    """
     half = vdd / 2
     release = crossings(time, rst_n, half)
     done = crossings(time, cal_done, half)
@@ -68,6 +73,10 @@ def calibration_cycles(time, clk, rst_n, cal_done, vdd):
     done = done[done > release[0]]
     if done.size == 0:
         raise MeasurementError("cal_done never rises after reset")
+    if done[0] + 1e-9 > time[-1]:
+        raise MeasurementError("the run ends before cal_fail can be read")
+    if logic_level(time, cal_fail, done[0] + 1e-9, vdd):
+        raise MeasurementError("calibration ended with cal_fail high, so it has not completed")
     edges = crossings(time, clk, half)
     return int(np.count_nonzero((edges > release[0]) & (edges <= done[0])))
 
@@ -107,16 +116,18 @@ def threshold_error(zero, minus, plus, threshold):
 # transition codes of each threshold: voltage-comparator zero, minus flip, plus flip
 TRANSITIONS = {16: (96, 80, 112), 4: (104, 100, 108), 1: (106, 105, 107)}
 SERVO_SCALE = 256
-SERVO_LINE = re.compile(r"^servo (pretrim|trimmed) code=(\d+) low=(-?\d+) high=(-?\d+) clipped=([01])\s*$")
+SERVO_LINE = re.compile(
+    r"^servo (pretrim|trimmed) code=(\d+) low=(-?\d+) high=(-?\d+) outside=(none|low|high)\s*$")
 
 
 def servo_levels(log):
     """Transition levels that the servo found, in LSB, keyed by (phase, code).
 
     Each level is the middle of the servo's last interval, with a flag that is
-    set when the interval never left one end of its window. A servo line that
-    does not parse, an interval that is inverted or wider than 0.11 LSB, or a
-    transition found twice fails.
+    set when the transition never left one end of its window. A flagged level
+    is that end of the window itself, because the transition lies at or beyond
+    it. A servo line that does not parse, an interval that is inverted or wider
+    than 0.11 LSB, or a transition found twice fails.
     """
     levels = {}
     for line in log.splitlines():
@@ -125,12 +136,13 @@ def servo_levels(log):
         match = SERVO_LINE.match(line)
         if not match:
             raise MeasurementError(f"unreadable servo line: {line!r}")
-        phase, code, low, high, clipped = match[1], int(match[2]), int(match[3]), int(match[4]), match[5] == "1"
+        phase, code, low, high, outside = match[1], int(match[2]), int(match[3]), int(match[4]), match[5]
         if not 0 < high - low <= 0.11 * SERVO_SCALE:
             raise MeasurementError(f"servo interval {low}..{high} for code {code}")
         if (phase, code) in levels:
             raise MeasurementError(f"servo found code {code} twice")
-        levels[phase, code] = ((low + high) / 2 / SERVO_SCALE, clipped)
+        level = {"none": (low + high) / 2, "low": low, "high": high}[outside]
+        levels[phase, code] = (level / SERVO_SCALE, outside != "none")
     return levels
 
 
@@ -139,20 +151,22 @@ def threshold_errors(levels, phase):
 
     The zeros of C3 and C4 depend on the trim, because the g decisions of the
     cycles before them select the residue path, so both phases use the zeros
-    found after calibration. Returns {threshold: (error, clipped)}. A missing
-    transition or a clipped zero fails; a clipped flip is returned with its
-    flag, since its error is then only a lower bound.
+    found after calibration. Returns {threshold: (error, outside)}. A missing
+    transition or a zero outside its window fails. A flip outside its window
+    enters with the window's bound and sets the flag, so its error is at least
+    the distance from that bound.
     """
     errors = {}
     for threshold, (zero, minus, plus) in TRANSITIONS.items():
         try:
-            zero_level, zero_clipped = levels["trimmed", zero]
-            minus_level, minus_clipped = levels[phase, minus]
-            plus_level, plus_clipped = levels[phase, plus]
+            zero_level, zero_outside = levels["trimmed", zero]
+            minus_level, minus_outside = levels[phase, minus]
+            plus_level, plus_outside = levels[phase, plus]
         except KeyError as missing:
             raise MeasurementError(f"servo gave no level for {missing}") from None
-        if zero_clipped:
+        if zero_outside:
             raise MeasurementError(f"the zero at code {zero} lies outside its window")
         errors[threshold] = (threshold_error(zero_level, minus_level, plus_level, threshold),
-                             minus_clipped or plus_clipped)
+                             minus_outside or plus_outside)
     return errors
+

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*(Error|ERROR)\b|\bfatal\b|simulation\(s\) aborted|timestep too small", re.I)
+ERROR = re.compile(r"^\s*(Error|ERROR)\b|\bfatal\b|simulation\(s\) aborted|timestep too small"
+                   r"|mismatched XSPICE/co-simulator", re.I)
 # The Icarus shim of d_cosim prints this when ngspice rejects a time point that
 # the logic had already passed. The logic is not rolled back and sees no new
 # edge, so the message costs a few picoseconds of event time and is counted.

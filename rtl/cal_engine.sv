@@ -17,7 +17,12 @@ module clock_gate (
     assign gated_clk = clk & enable_latched;
 endmodule
 
-module cal_engine (
+module cal_engine #(
+    // Reset codes, the trimmed codes that conv finds at tt
+    parameter logic [5:0] RESET16 = 6'd30,
+    parameter logic [5:0] RESET4  = 6'd21,
+    parameter logic [5:0] RESET1  = 6'd23
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_hold,
@@ -25,19 +30,17 @@ module cal_engine (
     input  logic [6:0] dout,
     output logic       cal_en,
     output logic       cal_pol,
-    output logic [5:0] data,
-    output logic [1:0] addr,
-    output logic       we,
+    output logic [5:0] trim16,
+    output logic [5:0] trim4,
+    output logic [5:0] trim1,
     output logic       cal_done,
     output logic       cal_fail
 );
-    typedef enum logic [2:0] {
-        IDLE  = 3'd0,
-        SYNC  = 3'd1,
-        WRITE = 3'd2,
-        SKIP  = 3'd3,
-        READ  = 3'd4,
-        DONE  = 3'd5
+    typedef enum logic [1:0] {
+        IDLE   = 2'd0,
+        SYNC   = 2'd1,
+        SEARCH = 2'd2,
+        DONE   = 2'd3
     } state_t;
 
     state_t     state;
@@ -51,20 +54,17 @@ module cal_engine (
     logic       gated_clk;
     logic       eoc_last;
     logic       eoc_edge;
-    logic       finishing;
+    logic [3:0] trial;
     logic [5:0] mask;
 
     logic [2:0][5:0] code;
     logic [2:0][5:0] plus;
-    logic [1:0][5:0] pending;
-
     logic [2:0]      g;
     logic [2:0][5:0] decided;
     logic [2:0][5:0] next;
     logic [2:0][5:0] final_code;
     logic [2:0]      rail;
     logic            at_rail;
-    logic            last_step;
 
     // Round the mean of both searches up and limit it to the register
     function automatic logic [5:0] mean_code(input logic [5:0] plus_code,
@@ -85,9 +85,10 @@ module cal_engine (
 
     // Synchronise cal_hold on the free clock
     // The synchroniser resets to a held state, so releasing reset with cal_hold
-    // low looks like a falling cal_hold and starts a calibration.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
+    // low looks like a falling cal_hold and starts a calibration. It runs beside
+    // the reset synchroniser, not after it, to save two cycles of calibration.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             hold_sync <= 2'b11;
             hold_last <= 1'b1;
         end else begin
@@ -98,8 +99,8 @@ module cal_engine (
     assign hold  = hold_sync[1];
     assign start = hold_last & ~hold;
 
-    // Gate the clock of the search
-    assign busy = (state != IDLE) && (state != DONE);
+    // Gate the clock of the search and of the trim registers
+    assign busy = (state == SYNC) || (state == SEARCH);
 
     clock_gate search_gate (
         .clk       (clk),
@@ -115,114 +116,89 @@ module cal_engine (
     // Keep the trial bit when g is 0
     for (genvar k = 0; k < 3; k++) begin : slice
         assign decided[k]    = g[k] ? code[k] : (code[k] | mask);
-        assign next[k]       = last_step ? 6'd32 : (decided[k] | (mask >> 1));
+        assign next[k]       = mask[0] ? 6'd32 : (decided[k] | (mask >> 1));
         assign final_code[k] = mean_code(plus[k], decided[k]);
         assign rail[k]       = (plus[k] == 6'd0) || (plus[k] == 6'd63)
                             || (decided[k] == 6'd0) || (decided[k] == 6'd63);
     end
 
-    assign last_step = mask[0];
-    assign at_rail   = |rail;
+    assign at_rail = |rail;
 
     // Accept an eoc only after a low sample, so a long high eoc in reset is skipped
     assign eoc_edge = eoc & ~eoc_last;
 
     // Search sequence
+    // Every eoc edge is the rising edge that starts C1 of a frame. dout then holds the
+    // frame that just ended, and new codes settle before C2 of the frame now running.
+    // cal_en and cal_pol change at the same edge, one frame ahead of the SAMPLE that takes them.
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
-            state     <= IDLE;
-            eoc_last  <= 1'b1;
-            finishing <= 1'b0;
-            mask      <= 6'd32;
-            code      <= '0;
-            plus      <= '0;
-            pending   <= '0;
-            cal_en    <= 1'b0;
-            cal_pol   <= 1'b0;
-            data      <= 6'd0;
-            addr      <= 2'd0;
-            we        <= 1'b0;
-            cal_done  <= 1'b0;
-            cal_fail  <= 1'b0;
+            state    <= IDLE;
+            eoc_last <= 1'b1;
+            trial    <= '0;
+            mask     <= 6'd32;
+            code     <= '0;
+            plus     <= '0;
+            cal_en   <= 1'b0;
+            cal_pol  <= 1'b0;
+            trim16   <= RESET16;
+            trim4    <= RESET4;
+            trim1    <= RESET1;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
         end else begin
             eoc_last <= eoc;
 
             if (hold) begin
                 state  <= IDLE;
                 cal_en <= 1'b0;
-                we     <= 1'b0;
             end else if (start) begin
                 state    <= SYNC;
                 cal_en   <= 1'b0;
-                we       <= 1'b0;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
-            end else begin
+            end else if (eoc_edge) begin
                 case (state)
-                    // Enter calibration at a frame boundary
-                    SYNC:
-                        if (eoc_edge) begin
-                            state     <= WRITE;
-                            finishing <= 1'b0;
-                            mask      <= 6'd32;
-                            code      <= '0;
-                            cal_en    <= 1'b1;
-                            cal_pol   <= 1'b1;
-                            data      <= 6'd32;
-                            pending   <= {2{6'd32}};
-                            addr      <= 2'd0;
-                            we        <= 1'b1;
-                        end
+                    // Ask for calibration frames from the next SAMPLE on
+                    SYNC: begin
+                        state   <= SEARCH;
+                        trial   <= 4'd1;
+                        mask    <= 6'd32;
+                        code    <= '0;
+                        cal_en  <= 1'b1;
+                        cal_pol <= 1'b1;
+                    end
 
-                    // Write registers 16, 4 and 1 on consecutive edges
-                    WRITE:
-                        if (addr == 2'd2) begin
-                            state <= SKIP;
-                            we    <= 1'b0;
+                    // Load the codes of this frame's trial, or read the trial before it
+                    SEARCH: begin
+                        trial <= trial + 4'd1;
+
+                        if (trial == 4'd1) begin
+                            {trim16, trim4, trim1} <= {3{6'd32}};
+                        end else if (trial == 4'd13) begin
+                            state    <= DONE;
+                            cal_done <= 1'b1;
+                            cal_fail <= at_rail;
+                            {trim16, trim4, trim1} <= {final_code[0], final_code[1], final_code[2]};
                         end else begin
-                            addr       <= addr + 2'd1;
-                            data       <= pending[0];
-                            pending[0] <= pending[1];
-                        end
+                            {trim16, trim4, trim1} <= {next[0], next[1], next[2]};
 
-                    // Skip the frame that started before the new codes
-                    SKIP:
-                        if (eoc_edge) begin
-                            if (finishing) begin
-                                state    <= DONE;
-                                cal_done <= 1'b1;
-                            end else
-                                state <= READ;
-                        end
-
-                    // Take one trial result and load the next codes
-                    READ:
-                        if (eoc_edge) begin
-                            state <= WRITE;
-                            addr  <= 2'd0;
-                            we    <= 1'b1;
-
-                            if (last_step && !cal_pol) begin
-                                finishing <= 1'b1;
-                                cal_en    <= 1'b0;
-                                cal_fail  <= at_rail;
-                                data      <= final_code[0];
-                                pending   <= {final_code[2], final_code[1]};
+                            if (mask[0]) begin
+                                plus <= decided;
+                                code <= '0;
+                                mask <= 6'd32;
                             end else begin
-                                data    <= next[0];
-                                pending <= {next[2], next[1]};
-
-                                if (last_step) begin
-                                    plus    <= decided;
-                                    code    <= '0;
-                                    mask    <= 6'd32;
-                                    cal_pol <= 1'b0;
-                                end else begin
-                                    code <= decided;
-                                    mask <= mask >> 1;
-                                end
+                                code <= decided;
+                                mask <= mask >> 1;
                             end
                         end
+
+                        // Polarity and mode of the frame after this one
+                        if (trial == 4'd6)
+                            cal_pol <= 1'b0;
+                        if (trial == 4'd12)
+                            cal_en <= 1'b0;
+                    end
 
                     default: ;
                 endcase

@@ -4,7 +4,7 @@
 
 module cal_engine_view (
     input  logic [11:0] din,
-    output logic [15:0] dq
+    output logic [21:0] dq
 );
     logic       clk;
     logic       rst_n;
@@ -13,9 +13,9 @@ module cal_engine_view (
     logic [6:0] dout;
     logic       cal_en;
     logic       cal_pol;
-    logic [5:0] data;
-    logic [1:0] addr;
-    logic       we;
+    logic [5:0] trim16;
+    logic [5:0] trim4;
+    logic [5:0] trim1;
     logic       cal_done;
     logic       cal_fail;
 
@@ -30,13 +30,14 @@ module cal_engine_view (
         .dout     (dout),
         .cal_en   (cal_en),
         .cal_pol  (cal_pol),
-        .data     (data),
-        .addr     (addr),
-        .we       (we),
+        .trim16   (trim16),
+        .trim4    (trim4),
+        .trim1    (trim1),
         .cal_done (cal_done),
         .cal_fail (cal_fail)
     );
 
-    // Delay the outputs by the clock-to-output time of a flip-flop
-    assign #150 dq = {cal_en, cal_pol, data, addr, we, cal_done, cal_fail, 3'b000};
+    // Invert every output for the one-inverter drivers of the view
+    // The delay is the clock-to-output time of a flip-flop.
+    assign #150 dq = ~{cal_en, cal_pol, trim16, trim4, trim1, cal_done, cal_fail};
 endmodule

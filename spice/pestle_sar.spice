@@ -12,17 +12,18 @@ xdacn topn hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 hi5 lo5 hic loc vrefp vcm vrefn vdd v
 xcore topp topn clkc vcm code5 code4 code3 code2 code1 code0 sel2 sel1 sel0
 + outp outn valid g vdd vss core
 
-* sequencing and trim
+* sequencing and trim select
 xseq clk rst_n outp outn valid g cal_en cal_pol
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc clkc smp smp_b cal cal_b
 + hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 hi5 lo5 hic loc
-+ l1 l2 l3 l4 ckb vdd vss sar_seq
-xtrim data5 data4 data3 data2 data1 data0 addr1 addr0 we ckb rst_n
-+ l1 l2 l3 l4 code5 code4 code3 code2 code1 code0 sel2 sel1 sel0 vdd vss trim_regs
++ step1_b step2 step2_b step3_b ckb vdd vss sar_seq
+xtrim r16_5 r16_4 r16_3 r16_2 r16_1 r16_0 r4_5 r4_4 r4_3 r4_2 r4_1 r4_0
++ r1_5 r1_4 r1_3 r1_2 r1_1 r1_0 step1_b step2 step2_b step3_b code5 code4 code3 code2 code1 code0 sel2 sel1 sel0
++ vdd vss trim_regs
 
-* calibration engine
+* calibration engine with the trim registers
 xeng ckb rst_n cal_hold eoc dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ cal_en cal_pol data5 data4 data3 data2 data1 data0 addr1 addr0 we cal_done cal_fail
-+ vdd vss cal_engine_view
++ cal_en cal_pol r16_5 r16_4 r16_3 r16_2 r16_1 r16_0 r4_5 r4_4 r4_3 r4_2 r4_1 r4_0
++ r1_5 r1_4 r1_3 r1_2 r1_1 r1_0 cal_done cal_fail vdd vss cal_engine_view
 
 .ends pestle_sar

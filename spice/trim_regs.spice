@@ -1,76 +1,46 @@
-* Trim registers
+* Trim select
 
-.subckt trim_regs data5 data4 data3 data2 data1 data0 addr1 addr0 we clk rst_n
-+ l1 l2 l3 l4 code5 code4 code3 code2 code1 code0 sel2 sel1 sel0 vdd vss
+.subckt trim_regs r16_5 r16_4 r16_3 r16_2 r16_1 r16_0 r4_5 r4_4 r4_3 r4_2 r4_1 r4_0
++ r1_5 r1_4 r1_3 r1_2 r1_1 r1_0 step1_b step2 step2_b step3_b
++ code5 code4 code3 code2 code1 code0 sel2 sel1 sel0 vdd vss
 
-* write strobes, open in the low phase before the rising edge that writes
-xckn clk ckn vdd vss inv
-xa1n addr1 a1n vdd vss inv
-xa0n addr0 a0n vdd vss inv
-xd16 addr1 addr0 dec16 vdd vss nor2
-xd4 addr1 a0n dec4 vdd vss nor2
-xd1 a1n addr0 dec1 vdd vss nor2
-xw16 we ckn dec16 w16_b vdd vss nand3
-xw16i w16_b w16 vdd vss inv
-xw4 we ckn dec4 w4_b vdd vss nand3
-xw4i w4_b w4 vdd vss inv
-xw1 we ckn dec1 w1_b vdd vss nand3
-xw1i w1_b w1 vdd vss inv
+* one-hot cycle select, each from the fall before its cycle to the fall that ends it
+xs0 step1_b step2 sel0 vdd vss nor2
+xs2 step3_b sel2 vdd vss inv
+xs1 step2_b sel2 sel1 vdd vss nor2
+xs1b sel1 sel1_b vdd vss inv
 
-* registers, reset to the typical trimmed codes
-xrst rst_n rst vdd vss inv
-* register 16, reset to 49
-xr16_5 data5 w16 w16_b r16_5 r16_5_b rst vdd vss dlatch_s
-xr16_4 data4 w16 w16_b r16_4 r16_4_b rst vdd vss dlatch_s
-xr16_3 data3 w16 w16_b r16_3 r16_3_b rst_n vdd vss dlatch_r
-xr16_2 data2 w16 w16_b r16_2 r16_2_b rst_n vdd vss dlatch_r
-xr16_1 data1 w16 w16_b r16_1 r16_1_b rst_n vdd vss dlatch_r
-xr16_0 data0 w16 w16_b r16_0 r16_0_b rst vdd vss dlatch_s
-* register 4, reset to 38
-xr4_5 data5 w4 w4_b r4_5 r4_5_b rst vdd vss dlatch_s
-xr4_4 data4 w4 w4_b r4_4 r4_4_b rst_n vdd vss dlatch_r
-xr4_3 data3 w4 w4_b r4_3 r4_3_b rst_n vdd vss dlatch_r
-xr4_2 data2 w4 w4_b r4_2 r4_2_b rst vdd vss dlatch_s
-xr4_1 data1 w4 w4_b r4_1 r4_1_b rst vdd vss dlatch_s
-xr4_0 data0 w4 w4_b r4_0 r4_0_b rst_n vdd vss dlatch_r
-* register 1, reset to 36
-xr1_5 data5 w1 w1_b r1_5 r1_5_b rst vdd vss dlatch_s
-xr1_4 data4 w1 w1_b r1_4 r1_4_b rst_n vdd vss dlatch_r
-xr1_3 data3 w1 w1_b r1_3 r1_3_b rst_n vdd vss dlatch_r
-xr1_2 data2 w1 w1_b r1_2 r1_2_b rst vdd vss dlatch_s
-xr1_1 data1 w1 w1_b r1_1 r1_1_b rst_n vdd vss dlatch_r
-xr1_0 data0 w1 w1_b r1_0 r1_0_b rst_n vdd vss dlatch_r
+* code select: register 16 from the fall of C4 to the fall of C2, then 4, then 1
+* The register 16 gates use the sequencer's step2_b directly. It floats while the clock is high,
+* when the engine may write new codes, but its gates are then the only ones that are on, so the
+* codes kick it by no more than a few tenths of a volt.
+xm5a r16_5 code5 step2_b step2 vdd vss tgate
+xm5b r4_5 code5 sel1 sel1_b vdd vss tgate
+xm5c r1_5 code5 sel2 step3_b vdd vss tgate
+xm4a r16_4 code4 step2_b step2 vdd vss tgate
+xm4b r4_4 code4 sel1 sel1_b vdd vss tgate
+xm4c r1_4 code4 sel2 step3_b vdd vss tgate
+xm3a r16_3 code3 step2_b step2 vdd vss tgate
+xm3b r4_3 code3 sel1 sel1_b vdd vss tgate
+xm3c r1_3 code3 sel2 step3_b vdd vss tgate
+xm2a r16_2 code2 step2_b step2 vdd vss tgate
+xm2b r4_2 code2 sel1 sel1_b vdd vss tgate
+xm2c r1_2 code2 sel2 step3_b vdd vss tgate
+xm1a r16_1 code1 step2_b step2 vdd vss tgate
+xm1b r4_1 code1 sel1 sel1_b vdd vss tgate
+xm1c r1_1 code1 sel2 step3_b vdd vss tgate
+xm0a r16_0 code0 step2_b step2 vdd vss tgate
+xm0b r4_0 code0 sel1 sel1_b vdd vss tgate
+xm0c r1_0 code0 sel2 step3_b vdd vss tgate
 
-* cycle select, from the fall of the cycle before to the fall of the cycle that uses it
-xl1b l1 l1b vdd vss inv
-xl2b l2 l2b vdd vss inv
-xl3b l3 l3b vdd vss inv
-xs0 l1b l2 sel0 vdd vss nor2
-xs1 l2b l3 sel1 vdd vss nor2
-xs2 l3b l4 sel2 vdd vss nor2
-
-* code select, register 16 unless C3 or C4 is selected
-xs1b sel1 sel1b vdd vss inv
-xs2b sel2 sel2b vdd vss inv
-xdf sel1 sel2 pick16 vdd vss nor2
-xdfb pick16 pick16b vdd vss inv
-xm5a r16_5 code5 pick16 pick16b vdd vss tgate
-xm5b r4_5 code5 sel1 sel1b vdd vss tgate
-xm5c r1_5 code5 sel2 sel2b vdd vss tgate
-xm4a r16_4 code4 pick16 pick16b vdd vss tgate
-xm4b r4_4 code4 sel1 sel1b vdd vss tgate
-xm4c r1_4 code4 sel2 sel2b vdd vss tgate
-xm3a r16_3 code3 pick16 pick16b vdd vss tgate
-xm3b r4_3 code3 sel1 sel1b vdd vss tgate
-xm3c r1_3 code3 sel2 sel2b vdd vss tgate
-xm2a r16_2 code2 pick16 pick16b vdd vss tgate
-xm2b r4_2 code2 sel1 sel1b vdd vss tgate
-xm2c r1_2 code2 sel2 sel2b vdd vss tgate
-xm1a r16_1 code1 pick16 pick16b vdd vss tgate
-xm1b r4_1 code1 sel1 sel1b vdd vss tgate
-xm1c r1_1 code1 sel2 sel2b vdd vss tgate
-xm0a r16_0 code0 pick16 pick16b vdd vss tgate
-xm0b r4_0 code0 sel1 sel1b vdd vss tgate
-xm0c r1_0 code0 sel2 sel2b vdd vss tgate
-
+* wire estimates, code and select into the delay line, about 40 um
+cw_code5 code5 vss 4f
+cw_code4 code4 vss 4f
+cw_code3 code3 vss 4f
+cw_code2 code2 vss 4f
+cw_code1 code1 vss 4f
+cw_code0 code0 vss 4f
+cw_sel2 sel2 vss 4f
+cw_sel1 sel1 vss 4f
+cw_sel0 sel0 vss 4f
 .ends trim_regs

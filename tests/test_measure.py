@@ -66,14 +66,30 @@ def test_calibration_cycles_counts_edges_after_release():
     rst_n = np.where(time > 12.5e-9, 1.8, 0.0)
     done = np.where(time > 12.5e-9 + 40 * period + 1e-9, 1.8, 0.0)
     # edges at 15, 20, ... ns; cal_done rises 1 ns after the 40th edge after release
-    assert measure.calibration_cycles(time, clk, rst_n, done, 1.8) == 40
+    assert measure.calibration_cycles(time, clk, rst_n, done, np.zeros_like(time), 1.8) == 40
+    # one edge later, 41
+    late = np.where(time > 12.5e-9 + 41 * period + 1e-9, 1.8, 0.0)
+    assert measure.calibration_cycles(time, clk, rst_n, late, np.zeros_like(time), 1.8) == 41
 
 
 def test_calibration_cycles_fails_without_done():
     time, clk = square(5e-9, 20)
     rst_n = np.where(time > 7e-9, 1.8, 0.0)
+    zero = np.zeros_like(time)
     with pytest.raises(MeasurementError):
-        measure.calibration_cycles(time, clk, rst_n, np.zeros_like(time), 1.8)
+        measure.calibration_cycles(time, clk, rst_n, zero, zero, 1.8)
+
+
+def test_calibration_with_cal_fail_high_has_not_completed():
+    period = 5e-9
+    time, clk = square(period, 60)
+    rst_n = np.where(time > 12.5e-9, 1.8, 0.0)
+    done = np.where(time > 212.5e-9 + 1e-9, 1.8, 0.0)
+    with pytest.raises(MeasurementError, match="cal_fail"):
+        measure.calibration_cycles(time, clk, rst_n, done, done, 1.8)
+    # cal_fail high during calibration but low when it ends is a completed calibration
+    early = np.where((time > 50e-9) & (time < 100e-9), 1.8, 0.0)
+    assert measure.calibration_cycles(time, clk, rst_n, done, early, 1.8) == 40
 
 
 def test_mean_power_known_answer_and_sign():
@@ -114,12 +130,12 @@ def test_threshold_error_unequal_polarities_both_orders():
     assert measure.threshold_error(0.0, -16.1, 16.6, 16) == pytest.approx(0.6)
 
 
-SERVO_LOG = """servo pretrim code=80 low=3898 high=3904 clipped=0
-servo pretrim code=112 low=12396 high=12402 clipped=0
+SERVO_LOG = """servo pretrim code=80 low=3898 high=3904 outside=none
+servo pretrim code=112 low=12396 high=12402 outside=none
 servo calibrated
-servo trimmed code=96 low=8186 high=8192 clipped=0
-servo trimmed code=80 low=4091 high=4096 clipped=0
-servo trimmed code=112 low=12283 high=12288 clipped=1
+servo trimmed code=96 low=8186 high=8192 outside=none
+servo trimmed code=80 low=4091 high=4096 outside=none
+servo trimmed code=112 low=12276 high=12288 outside=high
 servo done
 """
 
@@ -128,14 +144,21 @@ IDEAL = {("trimmed", 96): 32.0, ("trimmed", 104): 40.0, ("trimmed", 106): 42.0,
          **{(phase, code): code - 64.0 for phase in ("pretrim", "trimmed") for code in (80, 112, 100, 108, 105, 107)}}
 
 
-def servo_log(levels, clipped=()):
-    """A servo log with a 6/256 LSB interval centred on each level, in the servo's order."""
+def servo_log(levels, outside=None):
+    """A servo log with a 6/256 LSB interval centred on each level, in the servo's order.
+
+    outside maps a transition to the end of its window that it never left; its
+    interval then ends on that level.
+    """
+    outside = outside or {}
     order = sorted(levels, key=lambda key: (key[0] == "trimmed", key[1] not in (96, 104, 106)))
     lines = []
     for phase, code in order:
         centre = round(levels[phase, code] * 256)
-        flag = int((phase, code) in clipped)
-        lines.append(f"servo {phase} code={code} low={centre - 3} high={centre + 3} clipped={flag}")
+        side = outside.get((phase, code), "none")
+        low, high = {"none": (centre - 3, centre + 3), "high": (centre - 6, centre),
+                     "low": (centre, centre + 6)}[side]
+        lines.append(f"servo {phase} code={code} low={low} high={high} outside={side}")
     return "\n".join(lines) + "\nservo done\n"
 
 
@@ -143,14 +166,21 @@ def test_servo_levels_read_the_middle_of_each_interval():
     levels = measure.servo_levels(SERVO_LOG)
     assert levels["trimmed", 96] == (pytest.approx(8189 / 256), False)
     assert levels["pretrim", 80] == (pytest.approx(3901 / 256), False)
-    assert levels["trimmed", 112] == (pytest.approx(12285.5 / 256), True)
 
 
-@pytest.mark.parametrize("line", ["servo trimmed code=96 low=8186 high=81x2 clipped=0",
-                                  "servo trimmed code=96 low=8192 high=8186 clipped=0",
-                                  "servo trimmed code=96 low=8000 high=8192 clipped=0",
-                                  "servo trimmed code=96 low=8186 high=8192 clipped=2",
-                                  "servo zero code=96 low=8186 high=8192 clipped=0",
+def test_servo_levels_put_a_flip_outside_its_window_on_the_bound():
+    levels = measure.servo_levels(SERVO_LOG)
+    assert levels["trimmed", 112] == (pytest.approx(12288 / 256), True)
+    low = measure.servo_levels("servo trimmed code=80 low=3328 high=3334 outside=low\n")
+    assert low["trimmed", 80] == (pytest.approx(3328 / 256), True)
+
+
+@pytest.mark.parametrize("line", ["servo trimmed code=96 low=8186 high=81x2 outside=none",
+                                  "servo trimmed code=96 low=8192 high=8186 outside=none",
+                                  "servo trimmed code=96 low=8000 high=8192 outside=none",
+                                  "servo trimmed code=96 low=8186 high=8192 outside=both",
+                                  "servo trimmed code=96 low=8186 high=8192 clipped=0",
+                                  "servo zero code=96 low=8186 high=8192 outside=none",
                                   "servo trimmed code=96"])
 def test_servo_levels_reject_garbled_lines(line):
     with pytest.raises(MeasurementError):
@@ -159,7 +189,7 @@ def test_servo_levels_reject_garbled_lines(line):
 
 def test_servo_levels_reject_a_repeated_transition():
     with pytest.raises(MeasurementError):
-        measure.servo_levels(SERVO_LOG + "servo trimmed code=96 low=8186 high=8192 clipped=0\n")
+        measure.servo_levels(SERVO_LOG + "servo trimmed code=96 low=8186 high=8192 outside=none\n")
 
 
 def test_threshold_errors_need_every_transition():
@@ -188,9 +218,9 @@ def test_threshold_errors_from_a_log_both_orders(minus, plus):
     # the worse flip is 0.25 LSB off on the minus side in one case and the plus side in the other
     levels = dict(IDEAL)
     levels["trimmed", 100], levels["trimmed", 108] = minus, plus
-    error, clipped = measure.threshold_errors(measure.servo_levels(servo_log(levels)), "trimmed")[4]
+    error, outside = measure.threshold_errors(measure.servo_levels(servo_log(levels)), "trimmed")[4]
     assert error == pytest.approx(0.25, abs=1e-9)
-    assert not clipped
+    assert not outside
 
 
 def test_threshold_errors_take_the_zeros_after_trim():
@@ -211,8 +241,23 @@ def test_threshold_errors_take_the_zeros_after_trim():
     assert measure.threshold_errors(parsed, "trimmed")[4][0] == pytest.approx(0.5, abs=1e-9)
 
 
-def test_threshold_errors_reject_a_clipped_zero_and_flag_a_clipped_flip():
+def test_threshold_errors_reject_a_zero_outside_its_window():
     with pytest.raises(MeasurementError):
-        measure.threshold_errors(measure.servo_levels(servo_log(IDEAL, clipped=[("trimmed", 106)])), "trimmed")
-    errors = measure.threshold_errors(measure.servo_levels(servo_log(IDEAL, clipped=[("trimmed", 107)])), "trimmed")
-    assert errors[1][1] and not errors[4][1] and not errors[16][1]
+        measure.threshold_errors(
+            measure.servo_levels(servo_log(IDEAL, {("trimmed", 106): "high"})), "trimmed")
+
+
+@pytest.mark.parametrize("phase", ["pretrim", "trimmed"])
+def test_a_flip_outside_its_window_fails_with_the_bound(phase):
+    # the 1-LSB plus flip stops at the top of a window 3 LSB above nominal, so the error is 3 LSB,
+    # far over the 0.5 LSB limit, and the other thresholds stay clean
+    levels = dict(IDEAL)
+    levels[phase, 107] = 46.0
+    errors = measure.threshold_errors(measure.servo_levels(servo_log(levels, {(phase, 107): "high"})), phase)
+    assert errors[1] == (pytest.approx(3.0, abs=1e-9), True)
+    assert not errors[4][1] and not errors[16][1]
+    # the same on the minus side of the 16-LSB threshold, at the low bound 3 LSB out
+    levels = dict(IDEAL)
+    levels[phase, 80] = 13.0
+    errors = measure.threshold_errors(measure.servo_levels(servo_log(levels, {(phase, 80): "low"})), phase)
+    assert errors[16] == (pytest.approx(3.0, abs=1e-9), True)

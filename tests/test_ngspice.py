@@ -49,3 +49,8 @@ def test_shim_reversal_is_counted_not_fatal():
     assert not ngspice.ERROR.search(line) or ngspice.SHIM_REVERSAL.match(line)
     assert ngspice.shim_reversals(f"{line}\nother\n{line}\n") == 2
     assert not ngspice.SHIM_REVERSAL.match("Error: time reversal in something else")
+
+
+def test_a_cosimulation_with_the_wrong_port_count_fails():
+    line = "Instance: aservo   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/11."
+    assert ngspice.ERROR.search(line)

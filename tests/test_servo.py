@@ -48,12 +48,12 @@ def test_levels_within_resolution(tmp_path):
     truth = {"zero16": 32.1, "minus16": 15.3, "plus16": 48.5, "zero4": 39.8, "minus4": 36.4,
              "plus4": 43.5, "zero1": 42.05, "minus1": 41.1, "plus1": 42.9}
     levels = measure.servo_levels(run_servo(tmp_path, **truth))
-    # zeros after trim to 0.03 LSB, flips before trim to 0.05 LSB
+    # zeros after trim and flips before trim, each to within half its last interval
     for name, value in truth.items():
         zero = name.startswith("zero")
-        level, clipped = levels["trimmed" if zero else "pretrim", CODES[name]]
-        assert not clipped
-        assert level == pytest.approx(value, abs=0.03 if zero else 0.05)
+        level, outside = levels["trimmed" if zero else "pretrim", CODES[name]]
+        assert not outside
+        assert level == pytest.approx(value, abs=0.025 if zero else 0.05)
     assert not any(("pretrim", CODES[name]) in levels for name in truth if name.startswith("zero"))
 
 
@@ -64,54 +64,64 @@ def test_errors_before_and_after_trim(tmp_path):
         zero1=42.0, minus1=41.0, plus1=43.0, tminus1=41.2, tplus1=42.7))
     before = measure.threshold_errors(levels, "pretrim")
     after = measure.threshold_errors(levels, "trimmed")
-    assert before[16][0] == pytest.approx(0.8, abs=0.06)
-    assert after[16][0] == pytest.approx(0.1, abs=0.03)
-    assert after[1][0] == pytest.approx(0.3, abs=0.03)
-    assert after[4][0] == pytest.approx(0.0, abs=0.03)
+    assert before[16][0] == pytest.approx(0.8, abs=0.07)
+    assert after[16][0] == pytest.approx(0.1, abs=0.05)
+    assert after[1][0] == pytest.approx(0.3, abs=0.05)
+    assert after[4][0] == pytest.approx(0.0, abs=0.05)
 
 
 def test_both_phases_use_the_zeros_after_trim(tmp_path):
     # the 4-LSB zero moves by 0.5 LSB with the trim, and the flips sit 4 LSB from its trimmed place
     levels = measure.servo_levels(run_servo(
         tmp_path, zero4=40.5, tzero4=40.0, minus4=36.0, plus4=44.0, tminus4=35.7, tplus4=44.1))
-    assert levels["trimmed", 104][0] == pytest.approx(40.0, abs=0.03)
-    assert measure.threshold_errors(levels, "pretrim")[4][0] == pytest.approx(0.0, abs=0.06)
-    assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.3, abs=0.03)
+    assert levels["trimmed", 104][0] == pytest.approx(40.0, abs=0.025)
+    assert measure.threshold_errors(levels, "pretrim")[4][0] == pytest.approx(0.0, abs=0.07)
+    assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.3, abs=0.05)
 
 
 def test_errors_with_the_worse_side_swapped(tmp_path):
     levels = measure.servo_levels(run_servo(tmp_path, zero16=31.9, minus16=16.3, plus16=48.7,
                                             tminus16=15.5, tplus16=47.8))
-    assert measure.threshold_errors(levels, "pretrim")[16][0] == pytest.approx(0.8, abs=0.06)
-    assert measure.threshold_errors(levels, "trimmed")[16][0] == pytest.approx(0.4, abs=0.03)
+    assert measure.threshold_errors(levels, "pretrim")[16][0] == pytest.approx(0.8, abs=0.07)
+    assert measure.threshold_errors(levels, "trimmed")[16][0] == pytest.approx(0.4, abs=0.05)
 
 
-def test_transition_outside_its_window_is_flagged(tmp_path):
-    # the 1-LSB plus flip after trim lies above its window of 43 +- 0.75 LSB
-    levels = measure.servo_levels(run_servo(tmp_path, tplus1=43.9))
-    level, clipped = levels["trimmed", 107]
-    assert clipped
-    error, flagged = measure.threshold_errors(levels, "trimmed")[1]
+# After trim, minus flips 2.8 LSB out from nominal are still found, and fail their rows; the 1-LSB
+# flip can only move within the C4 range, 0.8 LSB at most toward the C3 transition at 40 LSB.
+# Before trim, untrimmed flips far from nominal, 25 LSB below the C2 zero and 7 LSB below the C3
+# zero, are found inside windows that span each cycle.
+@pytest.mark.parametrize("phase, flips, expected", [
+    ("trimmed", {"tminus16": 13.2, "tminus4": 33.2, "tminus1": 40.2}, (2.8, 2.8, 0.8)),
+    ("pretrim", {"minus16": 7.0, "minus4": 33.0, "minus1": 40.3}, (9.0, 3.0, 0.7)),
+])
+def test_windows_reach_far_flips(tmp_path, phase, flips, expected):
+    errors = measure.threshold_errors(measure.servo_levels(run_servo(tmp_path, **flips)), phase)
+    for threshold, error in zip((16, 4, 1), expected):
+        assert errors[threshold] == (pytest.approx(error, abs=0.05), False)
+
+
+# The model's next code up moves the transition of a flip that lies above it, as the converter does,
+# so the cases put a flip below its window where nothing else can stand in for it.
+@pytest.mark.parametrize("name, level, phase, code, threshold, expected", [
+    ("tminus16", 12.0, "trimmed", 80, 16, 3.0),
+    ("plus1", 47.5, "pretrim", 107, 1, 0.875),
+])
+def test_flip_outside_its_window_fails(tmp_path, name, level, phase, code, threshold, expected):
+    # after trim the window ends 3 LSB from nominal, before trim at the end of the cycle's range
+    levels = measure.servo_levels(run_servo(tmp_path, **{name: level}))
+    assert levels[phase, code][1]
+    error, flagged = measure.threshold_errors(levels, phase)[threshold]
     assert flagged
-    assert error == pytest.approx(0.75, abs=0.03)
+    assert error == pytest.approx(expected, abs=0.03)
+    assert error > 0.5
 
 
-def test_skip_pretrim_measures_the_zeros_and_the_flips_after_trim(tmp_path):
-    levels = measure.servo_levels(run_servo(tmp_path, "+skip_pretrim", tminus4=35.8, tplus4=44.1))
-    assert ("trimmed", 96) in levels and ("trimmed", 80) in levels
-    assert not any(phase == "pretrim" for phase, code in levels)
-    assert measure.threshold_errors(levels, "trimmed")[4][0] == pytest.approx(0.2, abs=0.03)
-    with pytest.raises(measure.MeasurementError):
-        measure.threshold_errors(levels, "pretrim")
-
-
-@pytest.mark.parametrize("flags, name", [((), "FRAMES"), (("+skip_pretrim",), "FRAMES_SKIP_PRETRIM")])
-def test_bench_simulates_the_whole_schedule(tmp_path, flags, name):
-    # the model calibrates in 27 frames, as the engine does, and the bench keeps a few frames spare
-    frames = frames_used(run_servo(tmp_path, *flags))
-    simulated = getattr(load_thresh(), name)
-    print(f"{name}: servo {frames} frames, bench {simulated}")
-    assert frames + 2 <= simulated <= frames + 6
+def test_bench_simulates_the_whole_schedule(tmp_path):
+    # the model calibrates in 71 cycles, as the engine does, and the bench keeps a few frames spare
+    frames = frames_used(run_servo(tmp_path))
+    simulated = load_thresh().FRAMES
+    print(f"servo {frames} frames, bench {simulated}")
+    assert frames + 1 <= simulated <= frames + 4
 
 
 def test_servo_verilates():

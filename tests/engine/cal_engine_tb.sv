@@ -6,10 +6,11 @@ module cal_engine_tb;
     localparam int PERIOD     = 5000;
     localparam int CLOCK_TO_Q = 100;
     localparam int CAL_LIMIT  = 200;
-    localparam int MAX_CYCLES = 32768;
-    localparam int MAX_WRITES = 4096;
-    localparam int MAX_FRAMES = 8192;
+    localparam int CAL_PLAN   = 80;
+    localparam int MAX_CYCLES = 16384;
+    localparam int MAX_FRAMES = 4096;
     localparam int SAMPLE = 0, C1 = 1, C2 = 2, C3 = 3, C4 = 4;
+    localparam logic [5:0] RESET16 = 6'd41, RESET4 = 6'd27, RESET1 = 6'd19;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -18,13 +19,13 @@ module cal_engine_tb;
     logic [6:0] dout;
     logic       cal_en;
     logic       cal_pol;
-    logic [5:0] data;
-    logic [1:0] addr;
-    logic       we;
+    logic [5:0] trim16;
+    logic [5:0] trim4;
+    logic [5:0] trim1;
     logic       cal_done;
     logic       cal_fail;
 
-    cal_engine dut (
+    cal_engine #(.RESET16(RESET16), .RESET4(RESET4), .RESET1(RESET1)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .cal_hold (cal_hold),
@@ -32,9 +33,9 @@ module cal_engine_tb;
         .dout     (dout),
         .cal_en   (cal_en),
         .cal_pol  (cal_pol),
-        .data     (data),
-        .addr     (addr),
-        .we       (we),
+        .trim16   (trim16),
+        .trim4    (trim4),
+        .trim1    (trim1),
         .cal_done (cal_done),
         .cal_fail (cal_fail)
     );
@@ -50,10 +51,8 @@ module cal_engine_tb;
     int         seed;
     int         noise_percent;
     int         flip [3][2];
-    logic [5:0] trim [3];
-    logic [5:0] lagged [3];
-    logic [5:0] in_use [3];
-    int         write_edge [3];
+    bit         trim_moved [3][MAX_CYCLES];
+    bit         mode_moved [MAX_CYCLES];
 
     // Frame under conversion
     int         frame_start;
@@ -63,24 +62,15 @@ module cal_engine_tb;
     bit         frame_hazard;
     bit [2:0]   frame_g;
 
-    // Logs indexed by edge, write and frame
-    bit         eoc_edge_at [MAX_CYCLES];
-    int         frame_at [MAX_CYCLES];
+    // Frame log
     int         frame_count;
+    int         log_start [MAX_FRAMES];
     bit         log_cal [MAX_FRAMES];
     bit         log_pol [MAX_FRAMES];
     bit         log_hazard [MAX_FRAMES];
     logic [5:0] log_used [MAX_FRAMES][3];
-    int         write_count;
-    int         write_cycle [MAX_WRITES];
-    int         write_addr [MAX_WRITES];
-    int         write_data [MAX_WRITES];
 
     // Output history
-    logic       last_cal_en;
-    logic       last_cal_done;
-    int         cal_en_rise;
-    int         cal_en_fall;
     int         done_edge;
     int         gated_edges;
     bit [6:0]   unknown_seen;
@@ -107,15 +97,14 @@ module cal_engine_tb;
     endfunction
 
     // Decide g for one threshold, with optional noise of one code
+    // A code that moved while in use makes g wrong, so such a frame fails the search.
     function automatic bit decide(input int k, input logic [5:0] code, input bit pol, input bit hazard);
         int threshold;
-        int trial;
         bit g;
         threshold = flip[k][pol];
-        trial     = code;
         if (noise_percent > 0 && random_below(100) < noise_percent)
             threshold += random_below(3) - 1;
-        g = trial > threshold;
+        g = int'(code) > threshold;
         return hazard ? !g : g;
     endfunction
 
@@ -123,22 +112,32 @@ module cal_engine_tb;
     always @(posedge dut.gated_clk)
         gated_edges++;
 
+    // Mark the edge at which each engine output moved
+    always @(trim16) trim_moved[0][cycle] = 1'b1;
+    always @(trim4) trim_moved[1][cycle] = 1'b1;
+    always @(trim1) trim_moved[2][cycle] = 1'b1;
+    always @(cal_en or cal_pol) mode_moved[cycle] = 1'b1;
+    always @(posedge cal_done) done_edge = cycle;
+
     // Watch for unknown outputs on both clock edges
     always @(clk)
         if (watch_unknowns) begin
             if ($isunknown(cal_en))   unknown_seen[0] = 1'b1;
             if ($isunknown(cal_pol))  unknown_seen[1] = 1'b1;
-            if ($isunknown(data))     unknown_seen[2] = 1'b1;
-            if ($isunknown(addr))     unknown_seen[3] = 1'b1;
-            if ($isunknown(we))       unknown_seen[4] = 1'b1;
+            if ($isunknown(trim16))   unknown_seen[2] = 1'b1;
+            if ($isunknown(trim4))    unknown_seen[3] = 1'b1;
+            if ($isunknown(trim1))    unknown_seen[4] = 1'b1;
             if ($isunknown(cal_done)) unknown_seen[5] = 1'b1;
             if ($isunknown(cal_fail)) unknown_seen[6] = 1'b1;
         end
 
-    // Converter, trim registers and output monitor
+    // Converter and output monitor
+    // The model reads the engine's outputs as they were before this edge. A SAMPLE takes
+    // cal_en and cal_pol, and C2, C3 and C4 take register 16, 4 and 1, each of which must
+    // not move at the edge that takes it.
     always @(posedge clk) begin : model
-        bit         hazard;
         int         slot;
+        logic [5:0] value_in_use [3];
         logic [6:0] value;
         bit [2:0]   sign;
 
@@ -147,38 +146,10 @@ module cal_engine_tb;
             $display("error: testbench ran past %0d cycles", MAX_CYCLES);
             $fatal(1, "FAIL");
         end
+        value_in_use[0] = trim16;
+        value_in_use[1] = trim4;
+        value_in_use[2] = trim1;
 
-        // Log what the engine drove before this edge
-        if (cal_en !== last_cal_en) begin
-            if (cal_en === 1'b1)
-                cal_en_rise = cycle - 1;
-            else
-                cal_en_fall = cycle - 1;
-        end
-        if (cal_done === 1'b1 && last_cal_done !== 1'b1)
-            done_edge = cycle - 1;
-        last_cal_en   = cal_en;
-        last_cal_done = cal_done;
-
-        if (we === 1'b1 && rst_n === 1'b1) begin
-            write_cycle[write_count] = cycle;
-            write_addr[write_count]  = addr;
-            write_data[write_count]  = data;
-            write_count++;
-        end
-
-        // Write the trim registers
-        // A cycle that starts at this edge uses the values written two or more edges ago.
-        for (int k = 0; k < 3; k++) begin
-            in_use[k] = lagged[k];
-            lagged[k] = trim[k];
-        end
-        if (we === 1'b1 && addr !== 2'd3 && rst_n === 1'b1) begin
-            trim[addr]       = data;
-            write_edge[addr] = cycle;
-        end
-
-        // Advance the frame
         if (rst_n !== 1'b1) begin
             phase   = SAMPLE;
             running = 1'b0;
@@ -189,12 +160,9 @@ module cal_engine_tb;
             if (waited > lag) begin
                 running = 1'b1;
                 phase   = C1;
-                eoc_edge_at[cycle] = 1'b1;
                 eoc <= #CLOCK_TO_Q 1'b0;
             end
         end else begin
-            if (phase == SAMPLE)
-                eoc_edge_at[cycle] = 1'b1;
             phase = (phase == C4) ? SAMPLE : phase + 1;
 
             case (phase)
@@ -209,18 +177,19 @@ module cal_engine_tb;
                 C1:
                     eoc <= #CLOCK_TO_Q 1'b0;
 
-                // Compare register 16, 4 or 1 with its flip
-                // A write one edge before or at the start of the cycle may land inside
-                // the cycle in silicon, so the model inverts g then to make such a frame fail.
                 C2, C3, C4: begin
-                    slot   = phase - C2;
-                    hazard = write_edge[slot] >= cycle - 1;
-                    frame_used[slot] = in_use[slot];
-                    frame_hazard |= hazard;
-                    frame_g[slot] = decide(slot, in_use[slot], frame_pol, hazard);
+                    slot = phase - C2;
+                    frame_used[slot] = value_in_use[slot];
 
-                    // Register the frame result at the falling edge of C4
+                    // Register the frame at the falling edge of C4
                     if (phase == C4) begin
+                        // The moves are marked in the time step of the edge that made them
+                        for (int k = 0; k < 3; k++)
+                            frame_hazard |= trim_moved[k][frame_start + 2 + k];
+                        frame_hazard |= mode_moved[frame_start];
+                        for (int k = 0; k < 3; k++)
+                            frame_g[k] = decide(k, frame_used[k], frame_pol, frame_hazard);
+
                         // Draw the signs at random so that only the XNOR of a pair carries g
                         sign = random_below(8);
                         if (frame_cal)
@@ -239,12 +208,12 @@ module cal_engine_tb;
     end
 
     task automatic store_frame();
+        log_start[frame_count]  = frame_start;
         log_cal[frame_count]    = frame_cal;
         log_pol[frame_count]    = frame_pol;
         log_hazard[frame_count] = frame_hazard;
         for (int k = 0; k < 3; k++)
             log_used[frame_count][k] = frame_used[k];
-        frame_at[frame_start] = frame_count + 1;
         frame_count++;
     endtask
 
@@ -288,9 +257,10 @@ module cal_engine_tb;
     endtask
 
     task automatic check_reset_values();
-        if (cal_en !== 1'b0 || we !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0)
-            fail($sformatf("outputs in reset are cal_en %b we %b cal_done %b cal_fail %b",
-                           cal_en, we, cal_done, cal_fail));
+        if (cal_en !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0
+            || trim16 !== RESET16 || trim4 !== RESET4 || trim1 !== RESET1)
+            fail($sformatf("outputs in reset are cal_en %b cal_done %b cal_fail %b trims %0d %0d %0d",
+                           cal_en, cal_done, cal_fail, trim16, trim4, trim1));
     endtask
 
     // Reset engine and converter, then release reset 1 ns after an edge
@@ -322,19 +292,24 @@ module cal_engine_tb;
         #(PERIOD / 5);
     endtask
 
+    // Find the frame that starts at an edge, or -1
+    function automatic int frame_at(input int edge_number);
+        for (int f = frame_count - 1; f >= 0; f--)
+            if (log_start[f] == edge_number)
+                return f;
+        return -1;
+    endfunction
+
     // Check one calibration against the model's flips
-    task automatic check_calibration(input string label, input int start, input int first_write,
+    task automatic check_calibration(input string label, input int start, input int first_frame,
                                      input bit noisy, input bit from_reset);
         bit found;
-        int writes;
-        int first;
-        int index;
-        int edge_e;
+        int errors;
         int frame;
         int cycles;
-        int errors;
         int after_gated;
-        int after_writes;
+        int normal;
+        logic [5:0] final_code [3];
 
         errors = failures;
         attempts++;
@@ -344,76 +319,56 @@ module cal_engine_tb;
             return;
         end
         calibrations++;
+        final_code[0] = trim16;
+        final_code[1] = trim4;
+        final_code[2] = trim1;
 
-        // Clock and writes must stop after cal_done
-        after_gated  = gated_edges;
-        after_writes = write_count;
+        // Clock and codes must stop after cal_done
+        after_gated = gated_edges;
         wait_edges(40);
         if (gated_edges != after_gated)
             fail($sformatf("%s: %0d gated clock edges after cal_done", label, gated_edges - after_gated));
-        if (write_count != after_writes || cal_en !== 1'b0 || cal_done !== 1'b1)
+        if (cal_en !== 1'b0 || cal_done !== 1'b1
+            || trim16 !== final_code[0] || trim4 !== final_code[1] || trim1 !== final_code[2])
             fail($sformatf("%s: engine active after cal_done", label));
 
-        // Write pattern and timing
-        writes = after_writes - first_write;
-        if (writes != 39) begin
-            fail($sformatf("%s: %0d writes, expected 39", label, writes));
+        // The frame in which cal_done rose is normal, and the twelve before it are the trials
+        normal = frame_at(done_edge - 1);
+        if (normal < first_frame + 12) begin
+            fail($sformatf("%s: no normal frame with twelve trial frames before it", label));
             return;
         end
-        for (int t = 0; t < 13; t++) begin
-            first = first_write + 3 * t;
-            edge_e = write_cycle[first] - 1;
-            if (!eoc_edge_at[edge_e])
-                fail($sformatf("%s: writes of trial %0d do not follow an eoc edge", label, t));
-            if (t > 0 && write_cycle[first] - write_cycle[first - 3] != 10)
-                fail($sformatf("%s: trial %0d written %0d cycles after the previous one",
-                               label, t, write_cycle[first] - write_cycle[first - 3]));
-            for (int k = 0; k < 3; k++) begin
-                index = first + k;
-                if (write_addr[index] != k || write_cycle[index] != write_cycle[first] + k)
-                    fail($sformatf("%s: trial %0d write %0d to addr %0d at edge %0d",
-                                   label, t, k, write_addr[index], write_cycle[index]));
-                if (t < 12 && !noisy && write_data[index] != expected_trial[t < 6][t % 6][k])
-                    fail($sformatf("%s: trial %0d register %0d written %0d, expected %0d", label, t,
-                                   k, write_data[index], expected_trial[t < 6][t % 6][k]));
-                if (t == 12) begin
-                    if (!noisy && write_data[index] != expected_final[k])
-                        fail($sformatf("%s: final code %0d is %0d, expected %0d", label, k,
-                                       write_data[index], expected_final[k]));
-                    if (noisy && (write_data[index] > expected_final[k] + 1
-                                  || write_data[index] < expected_final[k] - 1))
-                        fail($sformatf("%s: noisy final code %0d is %0d, expected %0d +- 1",
-                                       label, k, write_data[index], expected_final[k]));
-                end
-            end
-
-            // The frame that starts four edges after the eoc edge uses these codes
-            frame = frame_at[edge_e + 4] - 1;
-            if (frame < 0) begin
-                fail($sformatf("%s: no frame starts at edge %0d", label, edge_e + 4));
-            end else begin
-                if (log_cal[frame] != (t < 12))
-                    fail($sformatf("%s: frame after trial %0d has cal %b", label, t, log_cal[frame]));
-                if (t < 12 && log_pol[frame] != (t < 6))
-                    fail($sformatf("%s: frame of trial %0d has cal_pol %b", label, t, log_pol[frame]));
-                if (log_hazard[frame])
-                    fail($sformatf("%s: frame after trial %0d saw a write while in use", label, t));
-                for (int k = 0; k < 3; k++)
-                    if (log_used[frame][k] != write_data[first + k])
-                        fail($sformatf("%s: frame after trial %0d used %0d in register %0d, written %0d",
-                                       label, t, log_used[frame][k], k, write_data[first + k]));
-            end
+        if (log_cal[normal] || log_hazard[normal])
+            fail($sformatf("%s: the frame in which cal_done rose is not a clean normal frame", label));
+        for (int k = 0; k < 3; k++)
+            if (log_used[normal][k] != final_code[k])
+                fail($sformatf("%s: first normal frame used %0d in register %0d, final %0d",
+                               label, log_used[normal][k], k, final_code[k]));
+        for (int t = 0; t < 12; t++) begin
+            frame = normal - 12 + t;
+            if (!log_cal[frame])
+                fail($sformatf("%s: trial %0d is not in the frame after trial %0d", label, t, t - 1));
+            if (log_pol[frame] != (t < 6))
+                fail($sformatf("%s: trial %0d has cal_pol %b", label, t, log_pol[frame]));
+            if (log_hazard[frame])
+                fail($sformatf("%s: a code or the mode moved while trial %0d used it", label, t));
+            for (int k = 0; k < 3; k++)
+                if (!noisy && log_used[frame][k] != expected_trial[t < 6][t % 6][k])
+                    fail($sformatf("%s: trial %0d used %0d in register %0d, expected %0d", label, t,
+                                   log_used[frame][k], k, expected_trial[t < 6][t % 6][k]));
         end
+        for (int f = normal + 1; f < frame_count; f++)
+            if (log_cal[f])
+                fail($sformatf("%s: a calibration frame after cal_done", label));
 
-        // cal_en, cal_done and cal_fail
-        edge_e = write_cycle[first_write] - 1;
-        if (cal_en_rise != edge_e)
-            fail($sformatf("%s: cal_en rose after edge %0d, first eoc edge %0d", label, cal_en_rise, edge_e));
-        edge_e = write_cycle[first_write + 36] - 1;
-        if (cal_en_fall != edge_e)
-            fail($sformatf("%s: cal_en fell after edge %0d, last result edge %0d", label, cal_en_fall, edge_e));
-        if (done_edge != edge_e + 5 || !eoc_edge_at[edge_e + 5] || !eoc_edge_at[edge_e + 10])
-            fail($sformatf("%s: cal_done rose after edge %0d, last result edge %0d", label, done_edge, edge_e));
+        for (int k = 0; k < 3; k++) begin
+            if (!noisy && final_code[k] != expected_final[k])
+                fail($sformatf("%s: final code %0d is %0d, expected %0d", label, k,
+                               final_code[k], expected_final[k]));
+            if (noisy && (final_code[k] > expected_final[k] + 1 || final_code[k] + 1 < expected_final[k]))
+                fail($sformatf("%s: noisy final code %0d is %0d, expected %0d +- 1",
+                               label, k, final_code[k], expected_final[k]));
+        end
         if (!noisy && cal_fail !== expected_fail)
             fail($sformatf("%s: cal_fail %b, expected %b", label, cal_fail, expected_fail));
 
@@ -424,32 +379,30 @@ module cal_engine_tb;
             fail($sformatf("%s: %0d cycles from reset release to cal_done", label, cycles));
 
         $display("  %-34s final %2d %2d %2d  fail %b  %3d cycles  %s", label,
-                 write_data[first_write + 36], write_data[first_write + 37],
-                 write_data[first_write + 38], cal_fail, cycles,
+                 final_code[0], final_code[1], final_code[2], cal_fail, cycles,
                  failures == errors ? "ok" : "FAILED");
     endtask
 
     task automatic calibrate_from_reset(input string label, input int converter_lag);
         int start;
-        int first_write;
+        int first_frame;
         apply_reset(converter_lag, 1'b0, start);
-        first_write = write_count;
-        check_calibration(label, start, first_write, noise_percent > 0, 1'b1);
+        first_frame = frame_count;
+        check_calibration(label, start, first_frame, noise_percent > 0, 1'b1);
     endtask
 
     // Keep the engine idle under cal_hold, then release it in one phase of a frame
     task automatic start_from_hold(input string label, input int release_phase);
         int start;
-        int first_write;
+        int first_frame;
         int idle_gated;
         bit aligned;
         apply_reset(release_phase, 1'b1, start);
         wait_edges(6);
-        first_write = write_count;
-        idle_gated  = gated_edges;
+        idle_gated = gated_edges;
         wait_edges(20);
-        if (write_count != first_write || cal_en !== 1'b0 || we !== 1'b0 || cal_done !== 1'b0
-            || gated_edges != idle_gated)
+        if (cal_en !== 1'b0 || cal_done !== 1'b0 || gated_edges != idle_gated
+            || trim16 !== RESET16 || trim4 !== RESET4 || trim1 !== RESET1)
             fail($sformatf("%s: engine not idle under cal_hold", label));
 
         aligned = 1'b0;
@@ -460,14 +413,14 @@ module cal_engine_tb;
         end
         cal_hold    = 1'b0;
         start       = cycle;
-        first_write = write_count;
-        check_calibration(label, start, first_write, 1'b0, 1'b0);
+        first_frame = frame_count;
+        check_calibration(label, start, first_frame, 1'b0, 1'b0);
     endtask
 
     // Raise cal_hold during a calibration and check that it restarts
     task automatic interrupt(input string label, input int at_cycle, input int hold_cycles);
         int start;
-        int first_write;
+        int first_frame;
         int held_gated;
         apply_reset(0, 1'b0, start);
         wait_edges(at_cycle);
@@ -478,34 +431,28 @@ module cal_engine_tb;
             wait_edges(2);
         end else
             wait_edges(3);
-        if (cal_en !== 1'b0 || we !== 1'b0)
-            fail($sformatf("%s: cal_en %b we %b three edges after cal_hold rose", label, cal_en, we));
+        if (cal_en !== 1'b0)
+            fail($sformatf("%s: cal_en %b three edges after cal_hold rose", label, cal_en));
         start       = cycle;
-        first_write = write_count;
+        first_frame = frame_count;
         if (hold_cycles > 1) begin
             held_gated = gated_edges;
             wait_edges(hold_cycles);
-            if (write_count != first_write || cal_en !== 1'b0 || cal_done !== 1'b0
-                || gated_edges != held_gated)
+            if (cal_en !== 1'b0 || cal_done !== 1'b0 || gated_edges != held_gated)
                 fail($sformatf("%s: engine not idle under cal_hold", label));
             cal_hold    = 1'b0;
             start       = cycle;
-            first_write = write_count;
+            first_frame = frame_count;
         end
-        check_calibration(label, start, first_write, 1'b0, 1'b0);
+        check_calibration(label, start, first_frame, 1'b0, 1'b0);
     endtask
 
     initial begin
         int start;
-        int first_write;
+        int first_frame;
 
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
-        for (int k = 0; k < 3; k++) begin
-            trim[k]       = 6'd30;
-            lagged[k]     = 6'd30;
-            write_edge[k] = -10;
-        end
         noise_percent  = 0;
         dout           = 7'd0;
         eoc            = 1'b1;
@@ -554,26 +501,26 @@ module cal_engine_tb;
         $display("engine: cal_hold rising during calibration");
         set_flips(26, 31, 36, 30, 24, 29);
         interrupt("held before the first trial", 4, 8);
-        interrupt("held during trial 3", 37, 8);
-        interrupt("held during the minus search", 81, 12);
-        interrupt("held before the final write", 128, 8);
-        interrupt("one-cycle pulse during trial 5", 56, 1);
+        interrupt("held during trial 3", 24, 8);
+        interrupt("held during the minus search", 48, 12);
+        interrupt("held before the final codes", 66, 8);
+        interrupt("one-cycle pulse during trial 5", 34, 1);
 
         $display("engine: recalibration after cal_done");
         set_flips(31, 28, 30, 33, 27, 26);
         calibrate_from_reset("first calibration", 0);
         cal_hold = 1'b1;
         wait_edges(10);
-        if (cal_done !== 1'b1 || cal_en !== 1'b0 || we !== 1'b0)
+        if (cal_done !== 1'b1 || cal_en !== 1'b0)
             fail("cal_done lost or engine active under cal_hold after calibration");
         set_flips(40, 36, 22, 25, 30, 28);
         cal_hold    = 1'b0;
         start       = cycle;
-        first_write = write_count;
+        first_frame = frame_count;
         wait_edges(4);
         if (cal_done !== 1'b0)
             fail("cal_done not cleared by a new start");
-        check_calibration("second calibration", start, first_write, 1'b0, 1'b0);
+        check_calibration("second calibration", start, first_frame, 1'b0, 1'b0);
 
         $display("engine: noisy comparator");
         noise_percent = 40;
@@ -586,10 +533,11 @@ module cal_engine_tb;
         // Reset in the middle of a calibration
         $display("engine: reset during calibration");
         apply_reset(0, 1'b0, start);
-        wait_edges(70);
+        wait_edges(40);
+        set_flips(31, 28, 30, 33, 27, 26);
         apply_reset(0, 1'b0, start);
-        first_write = write_count;
-        check_calibration("reset after 70 cycles", start, first_write, 1'b0, 1'b1);
+        first_frame = frame_count;
+        check_calibration("reset after 40 cycles", start, first_frame, 1'b0, 1'b1);
         watch_unknowns = 1'b0;
 
         $display("calibrations = %0d", calibrations);

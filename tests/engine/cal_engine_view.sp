@@ -1,6 +1,7 @@
 * Calibration engine view check
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../../xschem/inv.spice
 .include ../../../../spice/cal_engine_view.spice
 
 .param vdd=1.8
@@ -31,28 +32,39 @@ Vd1 dout1 0 {vdd}
 Bd0 dout0 0 V=v(cal_pol)
 
 Xengine clk rst_n cal_hold eoc dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ cal_en cal_pol data5 data4 data3 data2 data1 data0 addr1 addr0 we cal_done cal_fail vdd vss
++ cal_en cal_pol t16_5 t16_4 t16_3 t16_2 t16_1 t16_0 t4_5 t4_4 t4_3 t4_2 t4_1 t4_0
++ t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 cal_done cal_fail vdd vss
 + cal_engine_view
 
-* Trim register inputs as loads
+* Sequencer and trim select inputs as loads
 Cl_en cal_en 0 5f
 Cl_pol cal_pol 0 5f
-Cl_d5 data5 0 5f
-Cl_d4 data4 0 5f
-Cl_d3 data3 0 5f
-Cl_d2 data2 0 5f
-Cl_d1 data1 0 5f
-Cl_d0 data0 0 5f
-Cl_a1 addr1 0 5f
-Cl_a0 addr0 0 5f
-Cl_we we 0 5f
 Cl_done cal_done 0 5f
 Cl_fail cal_fail 0 5f
+Cl16_5 t16_5 0 5f
+Cl16_4 t16_4 0 5f
+Cl16_3 t16_3 0 5f
+Cl16_2 t16_2 0 5f
+Cl16_1 t16_1 0 5f
+Cl16_0 t16_0 0 5f
+Cl4_5 t4_5 0 5f
+Cl4_4 t4_4 0 5f
+Cl4_3 t4_3 0 5f
+Cl4_2 t4_2 0 5f
+Cl4_1 t4_1 0 5f
+Cl4_0 t4_0 0 5f
+Cl1_5 t1_5 0 5f
+Cl1_4 t1_4 0 5f
+Cl1_3 t1_3 0 5f
+Cl1_2 t1_2 0 5f
+Cl1_1 t1_1 0 5f
+Cl1_0 t1_0 0 5f
 
 .control
 set num_threads=1
-save vdd clk cal_en cal_pol we addr1 addr0 data5 data4 data3 data2 data1 data0 cal_done cal_fail
-tran 50p 720n
+save vdd clk cal_en cal_pol cal_done cal_fail t16_5 t16_4 t16_3 t16_2 t16_1 t16_0
++ t4_5 t4_4 t4_3 t4_2 t4_1 t4_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
+tran 50p 380n
 echo "view: transient done"
 
 * Logic levels from the supply
@@ -67,105 +79,105 @@ if supply < 0
   let errors = errors + 1
 end
 
-* Edges, E0 = 55 ns and E12 = 655 ns
+* Edges after the start-up of the drivers: first eoc edge 30 ns, trial 1 at 55 ns, cal_pol down at 180 ns, cal_en at 330 ns, done at 355 ns
 let cal_en_rise = -1
 let cal_en_fall = -1
 let cal_pol_fall = -1
 let done_rise = -1
-let we_rise = -1
-meas tran cal_en_rise when v(cal_en)=half rise=1
-meas tran cal_en_fall when v(cal_en)=half fall=1
-meas tran cal_pol_fall when v(cal_pol)=half fall=1
-meas tran done_rise when v(cal_done)=half rise=1
-meas tran we_rise when v(we)=half rise=1
+meas tran cal_en_rise when v(cal_en)=half rise=1 td=20n
+meas tran cal_en_fall when v(cal_en)=half fall=1 td=20n
+meas tran cal_pol_fall when v(cal_pol)=half fall=1 td=20n
+meas tran done_rise when v(cal_done)=half rise=1 td=20n
 
-if cal_en_rise < 55n or cal_en_rise > 55.6n
-  echo "error: cal_en rose at $&cal_en_rise, expected just after 55 ns"
+if cal_en_rise < 30n or cal_en_rise > 30.6n
+  echo "error: cal_en rose at $&cal_en_rise, expected just after 30 ns"
   let errors = errors + 1
 end
-if cal_en_fall < 655n or cal_en_fall > 655.6n
-  echo "error: cal_en fell at $&cal_en_fall, expected just after 655 ns"
+if cal_en_fall < 330n or cal_en_fall > 330.6n
+  echo "error: cal_en fell at $&cal_en_fall, expected just after 330 ns"
   let errors = errors + 1
 end
-if cal_pol_fall < 355n or cal_pol_fall > 355.6n
-  echo "error: cal_pol fell at $&cal_pol_fall, expected just after 355 ns"
+if cal_pol_fall < 180n or cal_pol_fall > 180.6n
+  echo "error: cal_pol fell at $&cal_pol_fall, expected just after 180 ns"
   let errors = errors + 1
 end
-if done_rise < 680n or done_rise > 680.6n
-  echo "error: cal_done rose at $&done_rise, expected just after 680 ns"
-  let errors = errors + 1
-end
-if we_rise < 55n or we_rise > 55.6n
-  echo "error: we rose at $&we_rise, expected just after 55 ns"
+if done_rise < 355n or done_rise > 355.6n
+  echo "error: cal_done rose at $&done_rise, expected just after 355 ns"
   let errors = errors + 1
 end
 
-* Decode the bus half a nanosecond before each write edge
-compose writes_at values 59.5n 64.5n 69.5n 659.5n 664.5n 669.5n
-compose expected values 32 32 32 63 1 32
-let levels = vector(9)
+* Decode the trim registers in trial 1 and after cal_done
+compose check_at values 57.5n 57.5n 57.5n 360n 360n 360n
+compose expected values 32 32 32 63 1 33
+let levels = vector(6)
 let index = 0
 while index < 6
-  let at = writes_at[index]
-  let sample_d5 = -1
-  let sample_d4 = -1
-  let sample_d3 = -1
-  let sample_d2 = -1
-  let sample_d1 = -1
-  let sample_d0 = -1
-  let sample_we = -1
-  let sample_a1 = -1
-  let sample_a0 = -1
-  meas tran sample_d5 find v(data5) at=at
-  meas tran sample_d4 find v(data4) at=at
-  meas tran sample_d3 find v(data3) at=at
-  meas tran sample_d2 find v(data2) at=at
-  meas tran sample_d1 find v(data1) at=at
-  meas tran sample_d0 find v(data0) at=at
-  meas tran sample_we find v(we) at=at
-  meas tran sample_a1 find v(addr1) at=at
-  meas tran sample_a0 find v(addr0) at=at
-  let levels[0] = sample_d5
-  let levels[1] = sample_d4
-  let levels[2] = sample_d3
-  let levels[3] = sample_d2
-  let levels[4] = sample_d1
-  let levels[5] = sample_d0
-  let levels[6] = sample_we
-  let levels[7] = sample_a1
-  let levels[8] = sample_a0
+  let at = check_at[index]
+  let b5 = -1
+  let b4 = -1
+  let b3 = -1
+  let b2 = -1
+  let b1 = -1
+  let b0 = -1
+  if index % 3 eq 0
+    meas tran b5 find v(t16_5) at=at
+    meas tran b4 find v(t16_4) at=at
+    meas tran b3 find v(t16_3) at=at
+    meas tran b2 find v(t16_2) at=at
+    meas tran b1 find v(t16_1) at=at
+    meas tran b0 find v(t16_0) at=at
+  end
+  if index % 3 eq 1
+    meas tran b5 find v(t4_5) at=at
+    meas tran b4 find v(t4_4) at=at
+    meas tran b3 find v(t4_3) at=at
+    meas tran b2 find v(t4_2) at=at
+    meas tran b1 find v(t4_1) at=at
+    meas tran b0 find v(t4_0) at=at
+  end
+  if index % 3 eq 2
+    meas tran b5 find v(t1_5) at=at
+    meas tran b4 find v(t1_4) at=at
+    meas tran b3 find v(t1_3) at=at
+    meas tran b2 find v(t1_2) at=at
+    meas tran b1 find v(t1_1) at=at
+    meas tran b0 find v(t1_0) at=at
+  end
+  let levels[0] = b5
+  let levels[1] = b4
+  let levels[2] = b3
+  let levels[3] = b2
+  let levels[4] = b1
+  let levels[5] = b0
   let bit = 0
-  while bit < 9
-    if levels[bit] < 0 or (levels[bit] > low and levels[bit] < high)
-      echo "error: write $&index has level $&levels[$&bit] on bus bit $&bit"
+  while bit < 6
+    * -1 is the mark of a measure that found nothing; a low output may sit a few uV below ground
+    if levels[bit] < -0.5 or (levels[bit] > low and levels[bit] < high)
+      echo "error: check $&index has level $&levels[$&bit] on bit $&bit"
       let errors = errors + 1
     end
     let bit = bit + 1
   end
-  let code = 32 * (sample_d5 gt half) + 16 * (sample_d4 gt half) + 8 * (sample_d3 gt half)
-  let code = code + 4 * (sample_d2 gt half) + 2 * (sample_d1 gt half) + (sample_d0 gt half)
-  let register = 2 * (sample_a1 gt half) + (sample_a0 gt half)
-  let slot = index % 3
-  if code ne expected[index] or register ne slot or sample_we < half
-    echo "error: write $&index carries code $&code to register $&register"
+  let code = 32 * (b5 gt half) + 16 * (b4 gt half) + 8 * (b3 gt half)
+  let code = code + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
+  if code ne expected[index]
+    echo "error: check $&index reads code $&code, expected $&expected[$&index]"
     let errors = errors + 1
   end
   let index = index + 1
 end
 
-* Bus idle after the last write, calibration flagged as failed
-let idle_we = -1
+* Calibration flagged as failed
 let fail_level = -1
-meas tran idle_we find v(we) at=674.5n
-meas tran fail_level find v(cal_fail) at=700n
-if idle_we < 0 or idle_we > low or fail_level < high
-  echo "error: we $&idle_we after the last write, cal_fail $&fail_level"
+meas tran fail_level find v(cal_fail) at=370n
+if fail_level < high
+  echo "error: cal_fail $&fail_level after a search that ended on a rail"
   let errors = errors + 1
 end
 
-* Clock to output delay at E0
+* Clock to output delay at the first eoc edge
 let clock_edge = -1
-meas tran clock_edge when v(clk)=half rise=12
+meas tran clock_edge when v(clk)=half rise=7
 let cal_en_delay_ps = (cal_en_rise - clock_edge) * 1e12
 echo "cal_en_delay_ps = $&cal_en_delay_ps"
 let done_rise_ns = done_rise * 1e9

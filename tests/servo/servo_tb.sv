@@ -5,7 +5,6 @@
 module servo_tb;
     localparam int PERIOD = 5000;
 
-    logic        skip_pretrim = 1'b0;
     logic        clk = 1'b0;
     logic        eoc;
     logic        cal_done = 1'b0;
@@ -14,7 +13,7 @@ module servo_tb;
     logic        cal_hold;
     logic signed [15:0] vid;
 
-    servo_view servo (.din({skip_pretrim, clk, eoc, cal_done, dout}), .dq(dq));
+    servo_view servo (.din({clk, eoc, cal_done, dout}), .dq(dq));
     assign {cal_hold, vid} = dq;
 
     always #(PERIOD / 2) clk = ~clk;
@@ -33,7 +32,6 @@ module servo_tb;
 
     // Set the transitions, the zeros after trim defaulting to those before
     initial begin
-        skip_pretrim = $test$plusargs("skip_pretrim");
         for (int code = 0; code < 128; code++) begin
             pre_level[code] = (code - 64) * 256;
             post_level[code] = (code - 64) * 256;
@@ -59,7 +57,8 @@ module servo_tb;
     end
 
     // converter model: five-cycle frames, input taken at the end of SAMPLE, result after C4
-    localparam int CAL_FRAMES = 27;
+    // The engine raises cal_done 71 edges after cal_hold falls at the start of a SAMPLE.
+    localparam int CAL_CYCLES = 71;
     int phase = 0;
     int held = 0;
     int calibrating = 0;
@@ -81,7 +80,7 @@ module servo_tb;
             held <= vid;
         if (!cal_hold && !cal_done) begin
             calibrating <= calibrating + 1;
-            if (calibrating == 5 * CAL_FRAMES - 1)
+            if (calibrating == CAL_CYCLES - 1)
                 cal_done <= 1'b1;
         end
     end

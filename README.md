@@ -1,6 +1,6 @@
 # pestle-sar
 
-pestle-sar is a 7-bit, 40 MS/s differential SAR ADC on SKY130 for one IF channel of an automotive radar receiver. It converts a 1.6 Vpp differential input in five cycles of a 200 MHz clock: one to sample and four to resolve. A voltage comparator decides bits 1, 2, 4 and 6. A time comparator, a TSPC flip-flop clocked by a trimmed delay line, reads how fast the comparator's latch decides and so gives bits 3, 5 and 7 in the same cycles. A calibration engine in SystemVerilog trims the three delays after reset, at both residue polarities, so that the comparator's offset cancels.
+pestle-sar is a 7-bit, 40 MS/s differential SAR ADC on SKY130 for one IF channel of an automotive radar receiver. It converts a 1.6 Vpp differential input in five cycles of a 200 MHz clock: one to sample and four to resolve. A voltage comparator decides bits 1, 2, 4 and 6. A time comparator, a TSPC flip-flop clocked by a trimmed delay line, reads how fast the comparator's latch decides and so gives bits 3, 5 and 7 in the same cycles. A calibration engine in SystemVerilog trims the three delays after reset, one trial per frame at both residue polarities, so that the comparator's offset cancels, and holds the three codes; trim_regs only selects the code of each cycle.
 
 ```
  vinp ─┐                        ┌─────────── cdac (p) ◄── vrefp vcm vrefn
@@ -13,41 +13,45 @@ pestle-sar is a 7-bit, 40 MS/s differential SAR ADC on SKY130 for one IF channel
    clkc ──► delay_line ── clkt ───────┘              │
               ▲ code[5:0], sel[2:0] ◄── trim_regs ◄──┤ l1..l4
  clk, rst_n ──► sar_seq ◄── cal_en, cal_pol ── cal_engine ◄── cal_hold
-                trim_regs ◄── data, addr, we ──┘      └──► cal_done, cal_fail
+                trim_regs ◄── trim16, trim4, trim1 ──┘      └──► cal_done, cal_fail
 ```
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/pestle_sar.toml`, run by `.ci/run` on a clean clone of commit ebec848 on 2026-12-20. Every transistor figure comes from the schematic netlists (no layout is drawn yet), and the model rows have no model to measure yet. The rows that are missed or not measured are listed with their values and reasons in signoff/pending. The exact staircase at tt misses by two codes, 16 and 111, whose C2 residue is 15.5 LSB.
+The table is spec/table.md of `signoff run signoff/pestle_sar.toml --only spec`, run on 2026-12-20 on the working tree that became the commit after d9fc869 (the run took 2264 s of wall time while other simulations shared the machine). Every transistor figure comes from the schematic netlists (no layout is drawn yet), and the model and logic rows have nothing to measure yet; those rows are listed in signoff/pending with their reasons. The converter uses one reference at every corner and mismatch sample: vr = 0.8314 V, written in benches/reference.spice with the run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors: codes of the 20-step code-centre staircase that are not exact | at most 0 | 2 | codes | tt | 2 | 2 | missed on the schematic |
-| Transistors: largest staircase error against the ideal code | at most 1 | 2 | codes | ss_cold | 1 | 2 | missed on the schematic |
-| Transistors: clock cycles from reset release to calibration done | at most 200 | 131 | cycles | tt | 131 | 131 | met on the schematic |
-| Transistors: power from supply and reference at 40 MS/s | at most 1.5 | 0.4911 | mW | tt | 0.4911 | 0.4911 | met on the schematic |
-| Transistors: 16-LSB threshold error after trim | at most 1 |  | LSB |  |  |  | not measured |
-| Transistors: 4-LSB threshold error after trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Transistors: 1-LSB threshold error after trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Transistors, mismatch: 16-LSB threshold error after trim | at most 1 | 0.502 | LSB | tt sample 1 | 0.3652 | 0.502 | met on the schematic |
-| Transistors, mismatch: 4-LSB threshold error after trim | at most 0.5 | 0.4453 | LSB | tt sample 3 | 0.2812 | 0.4453 | met on the schematic |
-| Transistors, mismatch: 1-LSB threshold error after trim | at most 0.5 | 0.3047 | LSB | tt sample 3 | 0.2344 | 0.3047 | met on the schematic |
-| Transistors: 16-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
-| Transistors: 4-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
-| Transistors: 1-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
-| Transistors, mismatch: 16-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
-| Transistors, mismatch: 4-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
-| Transistors, mismatch: 1-LSB threshold error before trim | no limit |  | LSB |  |  |  | not measured (stretch) |
+| Transistors: codes of the 20-step code-centre staircase that are not exact | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Transistors: largest staircase error against the ideal code | at most 1 | 1 | codes | ff_cold | 0 | 1 | met on the schematic |
+| Transistors: clock cycles from reset release to calibration done | at most 200 | 71 | cycles | tt | 71 | 71 | met on the schematic |
+| Transistors: power from supply and reference at 40 MS/s | at most 1.5 | 0.5484 | mW | tt | 0.5484 | 0.5484 | met on the schematic |
+| Transistors: 16-LSB threshold error after trim | at most 1 | 0.375 | LSB | tt | 0.0469 | 0.375 | met on the schematic |
+| Transistors: 4-LSB threshold error after trim | at most 0.5 | 0.2812 | LSB | tt | 0.1406 | 0.2812 | met on the schematic |
+| Transistors: 1-LSB threshold error after trim | at most 0.5 | 0.1406 | LSB | ss_cold | 0 | 0.1406 | met on the schematic |
+| Transistors, mismatch: 16-LSB threshold error after trim | at most 1 | 0.6094 | LSB | tt sample 3 | 0.375 | 0.6094 | met on the schematic |
+| Transistors, mismatch: 4-LSB threshold error after trim | at most 0.5 | 0.3281 | LSB | tt sample 1 | 0.0938 | 0.3281 | met on the schematic |
+| Transistors, mismatch: 1-LSB threshold error after trim | at most 0.5 | 0.2812 | LSB | tt sample 1 | 0.1406 | 0.2812 | met on the schematic |
+| Transistors: 16-LSB threshold error before trim | no limit | 0.1172 | LSB | tt | 0.0234 | 4.3828 | measured on the schematic (stretch) |
+| Transistors: 4-LSB threshold error before trim | no limit | 0.1211 | LSB | tt | 0.1211 | 0.957 | measured on the schematic (stretch) |
+| Transistors: 1-LSB threshold error before trim | no limit | 0.0977 | LSB | tt | 0.0039 | 0.8398 | measured on the schematic (stretch) |
+| Transistors, mismatch: 16-LSB threshold error before trim | no limit | 0.3516 | LSB | tt sample 1 | 0.3516 | 0.8203 | measured on the schematic (stretch) |
+| Transistors, mismatch: 4-LSB threshold error before trim | no limit | 0.3008 | LSB | tt sample 1 | 0.2773 | 0.6758 | measured on the schematic (stretch) |
+| Transistors, mismatch: 1-LSB threshold error before trim | no limit | 0.2461 | LSB | tt sample 1 | 0.2461 | 0.457 | measured on the schematic (stretch) |
 | Model: ENOB with the input near Nyquist | at least 5.8 |  | bits |  |  |  | not measured |
 | Model: SNDR with the input near Nyquist | at least 36.7 |  | dB |  |  |  | not measured |
 | Model against transistors: largest staircase code difference | at most 1 |  | codes |  |  |  | not measured |
 | Model: ENOB near Nyquist at the typical corner | at least 6.3 |  | bits |  |  |  | not measured (stretch) |
-| Transistors: staircase codes that are not exact at 50 MS/s | at most 0 | 2 | codes | tt fclk=250000000.0 | 2 | 2 | missed on the schematic (stretch) |
+| Transistors: staircase codes that are not exact at 50 MS/s | at most 0 | 0 | codes | tt fclk=250000000.0 | 0 | 0 | met on the schematic (stretch) |
 | Logic: failures of the self-checking engine bench | at most 0 |  | failures |  |  |  | not measured |
 | Logic: engine outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Logic: routing violations after the OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
 | Logic: worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic: worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The exact staircase is specified at tt only. At the other corners conv prints it too: ss_hot and ss_cold convert all 20 codes exactly, and ff_cold reads codes 3, 9, 16 and 22 one low and 105, 111, 118 and 124 one high. That is the converter's gain, +1.0 percent against tt at ff_cold in the cdac bench (doc/dac.md): the top plates' parasitic capacitance and the sampler's charge injection come to about 5.5 percent of the array at tt, and the array's MIM capacitance is 20 percent lower at the low capacitance corner. The gain stays within the 1.5 percent of the plan at every corner.
+
+The trimmed codes (16, 4 and 1 LSB) are 31/22/23 at tt, 48/18/23 at ss_hot, 30/25/26 at ss_cold, 29/28/28 at ff_cold and 28 to 30, 19 to 21 and 20 to 23 over the four mismatch samples, all between 4 and 59 and none with cal_fail. Calibration ends 71 clock cycles after reset release. The crossed corners, run by `make crossed` outside CI, are recorded in doc/crossed.md.
 
 ## Building and testing
 
@@ -60,27 +64,33 @@ make test   # unit tests, then signoff run signoff/pestle_sar.toml
 
 `make sim` runs the conversion bench at tt and prints the staircase codes. `.ci/run` installs what the build uses, builds from source, runs `make test` and prints signoff/pending.
 
+Longer runs stay outside CI and are recorded in doc/: `make blocks` runs every block bench at the four corners, `make crossed` the shortest bench of each block at the crossed corners (doc/crossed.md), and `make -j2 convergence` conv at tt with the benches' tolerances and with each of them four times tighter (below). `signoff sim` exits non-zero while a row of conv has no value, so make reports an error for the convergence runs although both complete.
+
 ## Simulation cost
 
-The CPU times below were printed by each run of the same CI run, one ngspice thread each, with up to eight runs sharing the machine. They count the main transient only, not the short reference run.
+The CPU times below were printed by each run of the signoff run above, one ngspice thread each, with eight or more simulations sharing the eight cores for most of it, so they are upper bounds.
 
-| Run | Where | Clock cycles | CPU, min | CPU per cycle, s |
+| Run | Where | Clock cycles | CPU, s | CPU per cycle, s |
 |---|---|---|---|---|
-| conv | tt | 240 | 40.0 | 10.00 |
-| conv | ss_hot | 240 | 36.2 | 9.05 |
-| conv | ss_cold | 240 | 42.2 | 10.55 |
-| conv | ff_cold | 240 | 42.7 | 10.67 |
-| conv | tt, 250 MHz | 240 | 36.9 | 9.21 |
-| thresh | tt | 638 | 57.3 | 5.38 |
-| thresh | ss_hot | 458 | 39.0 | 5.10 |
-| thresh | ss_cold | 458 | 41.5 | 5.43 |
-| thresh | ff_cold | 458 | 45.7 | 5.99 |
-| thresh | tt sample 1 | 458 | 38.1 | 4.99 |
-| thresh | tt sample 2 | 458 | 40.9 | 5.36 |
-| thresh | tt sample 3 | 458 | 37.8 | 4.95 |
-| thresh | tt sample 4 | 458 | 38.4 | 5.02 |
+| conv | tt | 181.6 | 393 | 2.16 |
+| conv | ss_hot | 181.6 | 358 | 1.97 |
+| conv | ss_cold | 181.6 | 409 | 2.26 |
+| conv | ff_cold | 181.6 | 419 | 2.31 |
+| conv | tt, 250 MHz | 181.6 | 501 | 2.76 |
+| thresh | tt | 608 | 1327 | 2.18 |
+| thresh | ss_hot | 608 | 1290 | 2.12 |
+| thresh | ss_cold | 608 | 1469 | 2.42 |
+| thresh | ff_cold | 608 | 1529 | 2.52 |
+| thresh | tt sample 1 | 608 | 1444 | 2.38 |
+| thresh | tt sample 2 | 608 | 1581 | 2.60 |
+| thresh | tt sample 3 | 608 | 1486 | 2.45 |
+| thresh | tt sample 4 | 608 | 1484 | 2.44 |
 
-The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt. It is missed by a factor of 2 in thresh and 4 in conv. The converter holds about 1120 BSIM4 transistors, 800 of them in sar_seq and trim_regs, and in a 20-cycle profile at tt with the thresh options ngspice spent about 6 ms on each Newton iteration of the whole circuit and about 800 iterations on each 5 ns cycle. conv also tightens the charge tolerance, which doubles its time points, because the exact staircase needs the time comparator right to about 2 ps. That CI run took about 83 minutes of wall time on 8 cores (4850 s in the spec check), against the 60 minutes allowed, because conv at the four corners runs first and the four mismatch runs of thresh can start only after it.
+The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt: conv takes 2.16 s and thresh 2.18 s there. conv at tt alone on the machine took 2.30 s per cycle in the convergence run below. conv runs 181.6 cycles: five to the first frame, calibration, the 20 staircase codes and the two code-centre inputs at 63 and 64. thresh runs 608 cycles: 210 for the servo to lock and find the six flips before trim, and 398 from the release of cal_hold (calibration, the zeros and the flips after trim).
+
+The converter holds 698 transistors: 24 in the sampler, 140 in each capacitor array, 73 in the core, 229 in sar_seq, 48 in trim_regs (the selects of the trim codes, which the engine stores) and 44 in the inverters that the engine's view drives.
+
+The benches' tolerances are ngspice's defaults (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V) with a charge tolerance of 1e-15 C and KLU. `make convergence` ran conv at tt with them and with every tolerance four times tighter (2026-12-20, the netlists of the results above): the trim codes were 31/22/23 in both, at 250 MHz 37/24/25 against 38/24/26, and every staircase and code-centre code was the same. With a charge tolerance of 1e-14 C an earlier netlist gave trim codes one and two codes away from the tighter run and two staircase codes wrong, so the tighter charge tolerance stays.
 
 ## Repository
 
@@ -89,7 +99,7 @@ The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt. It is 
 | xschem/ | Leaf cells: sampler, dac_switch, comparator, tcomp, delay_line and the logic leaves |
 | spice/ | Hand-written levels: cdac, core, sar_seq, trim_regs, the engine's ngspice view, pestle_sar |
 | rtl/ | cal_engine.sv and its cosimulation wrapper |
-| benches/ | Block benches (ngspice decks), the conversion, threshold and sequencer benches, and the threshold servo |
+| benches/ | Block benches (ngspice decks), the conversion, threshold and sequencer benches, the threshold servo, the converter's reference and the crossed corners |
 | pestle/ | Bench and measurement code in Python |
 | tests/ | Unit tests of the measurements, the servo and the engine |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

@@ -8,13 +8,15 @@ Four files hold the design. xschem/comparator.sch, xschem/delay_line.sch and xsc
 
 The comparator is a two-stage dynamic design with no static current.
 
-The first stage is an integrating preamplifier. While clkc is low, Mprep and Mpren hold pre_p and pre_n at vdd, the tail switch is open and Mtailpre pulls the tail to vdd, so the input devices have no channel between decisions. The top plates then see only the small overlap and depletion capacitance of the 10/0.5 um input devices, which keeps the DAC steps within 0.5 percent of their ideal size. When clkc rises, Mtail closes and each input device discharges its own node, which carries a 20 fF MIM capacitor. The side with the higher gate voltage falls first, so pre_p falls first when inp is above inn. The input pair sits at the top-plate common mode of about 0.9 V with the tail node near ground while it decides, so each device runs at a fixed overdrive and its current grows faster than linearly with its own input. That growth, not the latch, sets most of the slope at 16 LSB.
+The first stage is an integrating preamplifier. While clkc is low, Mprep and Mpren hold pre_p and pre_n at vdd and Mtailpre pulls the tail to vdd, so the input devices have no channel between decisions. When clkc rises, Mtail pulls the tail to ground and each input device discharges its own node. The side with the higher gate voltage falls first, so pre_p falls first when inp is above inn. Once Mtail has closed, the tail stays within 10 mV of ground, so each input device runs at a fixed overdrive and its current grows faster than linearly with its own input. That growth sets the slope at 16 LSB.
 
-The input pair is small on purpose. The top plates float during a decision, and every femtocoulomb of channel charge that the pair draws moves the residue. A 24/1.2 um pair of the first cut drew enough charge to lower the residue by a quarter during evaluation and to add 100 to 200 fF to each plate in reset. The smaller pair costs offset. The calibration removes its effect on the time-comparator thresholds, and what remains is an input offset of the whole converter.
+The input devices are 6.5/1.15 um. Their area sets the offset, because in the PDK's mismatch model the threshold shift is the only mismatch term and it scales with one over the square root of the area. The same area sets the input capacitance in reset, which is the depletion capacitance under the gate and grows with the area whatever the shape. A long channel gives the lowest offset for a given input capacitance (14 fF here), and the 6.5 um width keeps enough current for the decision time at ss_cold. The pre nodes carry no capacitor of their own. Their load is the input drain, a small precharge device and the gates of the second stage, which keeps the first stage fast with the weaker long input devices.
 
-The second stage is a latch driven by the first-stage nodes. On each side a release nfet, gated by the first-stage node, holds the latch node at ground while that node is high. An injector pfet with the same gate starts to conduct as the node falls, and charges the latch node through a cross-coupled pfet whose gate is the opposite latch node. The cross-coupled nfets (Mkeepp, Mkeepn) regenerate and then hold the losing node low. The cross-coupled pfet turns the loser's injector path off once the winner is high, so the loser stays low even after its own first-stage node has also discharged. Because the latch only starts once a first-stage node has fallen most of the way, the latch devices see a large input and contribute little offset.
+The second stage is a latch driven by the first-stage nodes. On each side a release nfet, gated by the first-stage node, holds the latch node at ground while that node is high. An injector pfet with the same gate starts to conduct as the node falls, and charges the latch node through a cross-coupled pfet whose gate is the opposite latch node. The cross-coupled nfets (Mkeepp, Mkeepn) regenerate and then hold the losing node low. The injectors are short and wide (14/0.3 um). They carry most of the latch's share of the offset, and their gates are most of the load on the pre nodes, so their size trades offset against speed. The release devices are weak, so the latch starts while the first-stage difference is still large. The latch devices are small, because their own capacitance sets the regeneration time at ss_cold.
 
-Each latch node drives a detector inverter that trips well above the level at which the latch hangs when it is undecided. outp and outn are equal inverters of the detector outputs, so both carry the same load. valid is a NAND of the two detector outputs built from two nfet stacks in opposite order, so a rise of valid takes the same path whichever side wins. Note that the polarity difference t(+16 LSB) - t(-16 LSB) is below the bench's 0.1 ps resolution at every corner.
+Each latch node drives a detector inverter that trips well above the level at which the latch hangs when it is undecided. outp and outn are equal inverters of the detector outputs. valid is a NAND of the two detector outputs built from two nfet stacks in opposite order, so a rise of valid takes the same path whichever side wins.
+
+The load on outp and outn must match in its dynamics, not only in its gate area. The time comparator samples valid below its midpoint, and the shape of valid's edge follows the detector node that the output inverter loads. With a TSPC input on outp and a plain inverter of the same gate area on outn, the flip of g moved by 3 codes (6 ps) between the two polarities at ff_cold, although valid's midpoint moved by less than 0.02 ps. With the same TSPC cell as the dummy on outn, both polarities flip at the same code at every corner. The sign register's dummy must therefore repeat the TSPC input stage and its clocking.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,34 +26,32 @@ Each latch node drives a detector inverter that trips well above the level at wh
 | valid | out | Low in reset, rises at the decision |
 | vdd, vss | inout | Supply |
 
-The cell has 28 transistors and two MIM capacitors. Its clkc input carries about 25 fF of gate (tail switch and both precharge devices, estimated from their gate areas).
+The cell has 28 transistors and no capacitor.
 
 ## Delay line
 
-The delay is the time a node called ramp takes to fall from vdd. While in (clkc) is low, Mpre holds ramp at vdd. When in rises, the foot switch Mfoot closes and ramp discharges through the one leg that sel enables. Each leg is a select switch in series with an nfet of the input pair's type and length (nfet_01v8, 0.5 um) whose gate is at vcm, so the discharge current is set by vcm exactly as the comparator's input current is set by the top-plate common mode. The line draws no static current. With sel at 000 (C1) no leg conducts, ramp stays high and clkt does not rise in that cycle.
+The delay is the time a node called ramp takes to fall from vdd. While in (clkc) is low, Mpre holds ramp at vdd. When in rises, the foot switch Mfoot closes and ramp discharges through the one leg that sel enables. Each leg is a select switch in series with an nfet of the input device's type and length (nfet_01v8, 1.15 um) whose gate is at vcm, so the discharge current is set by vcm as the comparator's input current is set by the top-plate common mode. The line draws no static current. With sel at 000 (C1) no leg conducts, ramp stays high and clkt does not rise in that cycle.
 
-The legs are replicas of the input device. lvt legs, and legs of the first cut's 1.2 um length, followed the new input pair poorly between ss_cold and ss_hot and spread the 4-LSB code over about 60 codes. With replica legs the spread of each code over the four corners stays within 40 codes (see the trim results below).
+The trim bank hangs on ramp. Each bit is an nfet gate capacitor (L = 0.3 um) whose channel side is driven by the bit's own inverter. A code bit of 1 pulls the channel side to ground and the full gate capacitance loads ramp, while a 0 lifts it to vdd and the capacitor is off. The long channel gives twice the switched capacitance per unit of overlap capacitance, and the overlap loads ramp in every code. The widths are binary from 0.47 um, with bits 3, 4 and 5 made 1.2, 2.6 and 2.7 percent smaller to remove the extra step at their carries. The bit drivers are scaled with the bit so that each bank node settles within the 2.7 ns between a code change and the next clkc rise.
 
-The trim bank hangs on ramp. Each bit is an nfet gate capacitor whose channel side is driven by the bit's own inverter. A code bit of 1 pulls the channel side to ground and the full gate capacitance loads ramp, while a 0 lifts it to vdd and the capacitor is off. The driver nfet is scaled with the bit so that the large bits settle while ramp falls. The capacitor widths (0.51, 1.0, 1.99, 3.82, 7.33 and 14.1 um at L = 0.15 um) are set for equal steps, because the small devices carry relatively more edge capacitance than a binary series of widths would give.
+sel sets both the step and the base delay of each cycle. The leg current divides every capacitance on ramp, so a stronger leg gives a shorter base delay and a smaller step. The legs are 38.5 um (C2), 26 um (C3) and 19 um (C4) wide. Two more gate capacitors set the base delay of C3 and C4. Mbasea has its channel on sel0, so it loads ramp in C3 and C4, and Mbaseb has its channel on sel2, so it loads ramp in C2 and C3. C3 therefore gets the largest base load. These are MOS capacitors rather than MIM capacitors, because the MIM capacitance moves by about 20 percent with the cap corner while nothing in the comparator's decision time does.
 
-sel sets both the step and the base delay of each cycle. The leg current divides every capacitance on ramp, so a stronger leg gives a shorter base delay and a smaller step. C2 uses the strongest leg (16 um) for the finest step, C3 a leg of 8 um and C4 one of 6.2 um. C3 also switches in a 4 fF MIM base load (Cbase1). The select switches of C3 and C4 are narrow (1.5 um), which slows those two cycles at ss_cold, where the latch also regenerates slowly.
-
-After ramp, a sense inverter, an inverter with 0.44 um devices and 5.5 fF of load, and an output driver make clkt. This logic part follows the comparator's latch and detectors over process, supply and temperature, while the starved ramp follows its preamplifier.
+After ramp, a sense inverter, an inverter with 0.44 um devices and an output driver make clkt. The long inverter is slower when hot, as the comparator's decision at 16 LSB is, and the ramp is faster when cold. With these proportions the line follows the comparator over process, supply and temperature. Each trimmed code stays within 18 codes across the four corners and the offset (see the trim table below).
 
 | Port | Direction | Function |
 |---|---|---|
 | in | in | clkc |
 | out | out | clkt, rises after the trimmed delay, falls soon after in falls |
 | code5 to code0 | in | Trim code, code5 the MSB. A larger code gives a longer delay |
-| sel2, sel1, sel0 | in | One-hot cycle select. sel0 for C2 (16 LSB), sel1 for C3 (4 LSB), sel2 for C4 (1 LSB) |
-| vcm | in | 0.9 V reference for the legs, a gate load only |
+| sel2, sel1, sel0 | in | One-hot cycle select. sel0 for C2 (16 LSB), sel1 for C3 (4 LSB), sel2 for C4 (1 LSB). sel0 and sel2 each drive a base capacitor of about 30 and 20 fF |
+| vcm | in | 0.9 V reference for the legs, about 0.8 pF of gate load |
 | vdd, vss | inout | Supply |
 
-The cell has 33 transistors and two MIM capacitors. Of these, 18 transistors form the trim bank with its bit drivers. code and sel must be steady from the rise of clkc until clkt rises. The trim registers change them 2.7 ns into the cycle before, and the delay_line bench does the same.
+The cell has 34 transistors and no capacitor. Of these, 18 form the trim bank with its bit drivers. code and sel must be steady from the rise of clkc until clkt rises. The trim registers change them 2.7 ns into the cycle before, and the benches do the same.
 
 ## Time comparator
 
-tcomp is a positive-edge TSPC flip-flop with an output inverter (11 transistors). d is valid, clk is clkt and q is g. While clk is low the input stage follows d and qbar floats, so q holds its value until the next rising edge of clkt. Once clk is high, a late rise of valid can only discharge the input node, which cannot change the captured value. The flip-flop samples valid a little before valid crosses mid-supply, and the trim absorbs that offset.
+tcomp is a positive-edge TSPC flip-flop with an output inverter (11 transistors). d is valid, clk is clkt and q is g. While clk is low the input stage follows d and qbar floats, so q holds its value until the next rising edge of clkt. The input stage stays open until clkt is close to vdd, so at the flip valid crosses mid-supply 14 to 32 ps after clkt does, and the trim absorbs that offset. The flip-flop has no regeneration. When valid rises inside that window, its dynamic node can stop at an intermediate level and g can drift for the rest of the cycle. The flip point of g then depends on the exact shape of valid's edge, which is why the latch outputs need dynamically matched loads.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -62,113 +62,151 @@ tcomp is a positive-edge TSPC flip-flop with an output inverter (11 transistors)
 
 ## Core
 
-spice/core.spice connects the three cells (in = clkc, out = clkt, d = valid, clk = clkt, q = g) and adds wire estimates of 8 fF on clkc, 3 fF on clkt and 5 fF on valid. Its ports, in order, are inp, inn, clkc, vcm, code5 to code0, sel2 to sel0, outp, outn, valid, g, vdd and vss. clkc carries about 60 fF in all (gate areas and the wire estimate), so the sequencer's clkc gate must drive it with a fast edge.
+spice/core.spice connects the three cells (in = clkc, out = clkt, d = valid, clk = clkt, q = g) and adds wire estimates of 8 fF on clkc, 3 fF on clkt and 5 fF on valid. Its ports, in order, are inp, inn, clkc, vcm, code5 to code0, sel2 to sel0, outp, outn, valid, g, vdd and vss. clkc carries about 45 fF in all (gate areas and the wire estimate), so the sequencer's clkc gate must drive it with a fast edge. The three cells have 73 transistors.
 
 ## Results
 
-Every figure below is from the schematic netlists, at the corners of signoff/pestle_sar.toml (tt 1.8 V 27 C, ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C). Each bench loads the comparator with the sampler and both capacitor arrays, so the top plates float as they do in the converter, and applies every residue through the DAC. clkc comes from a 50 ps clock edge through 50 ohm and the sequencer's inv4. outp and outn each drive an inverter of 0.42/0.84 um, valid drives tcomp and one NAND2 input, and g drives an inverter of 0.42/0.84 um.
+Every figure below is from the schematic netlists, at the corners of signoff/pestle_sar.toml (tt 1.8 V 27 C, ss_hot 1.62 V 125 C, ss_cold 1.62 V -40 C, ff_cold 1.98 V -40 C), with the fixed reference of benches/reference.spice (vr = 0.8320 V). Each bench loads the comparator with the sampler and both capacitor arrays, so the top plates float as they do in the converter, and applies every residue through the DAC. clkc comes from a 50 ps clock edge through 50 ohm and the sequencer's inv4. outp drives a tcomp cell clocked at the sign window's close and outn drives a second tcomp cell as its matched dummy. valid drives tcomp and one NAND2 input, and g drives an inverter of 0.42/0.84 um.
 
 ### Comparator
 
-Bench comparator (benches/comparator.sp), from `signoff sim signoff/pestle_sar.toml comparator delay_line core_trim --corner tt,ss_hot,ss_cold,ff_cold -j 6`. Times are from the rise of clkc to the rise of valid. Each slope is the mean over both polarities of the time difference between residues an octave apart, divided by ln 2. The input capacitance is the charge that a b2 step in reset draws from one top plate, divided by the plate's step. The residue lost while deciding is the drop of the differential top-plate voltage from the rise of clkc to the decision.
+Bench comparator (benches/comparator.sp), from `signoff sim signoff/pestle_sar.toml comparator --corner tt,ss_hot,ss_cold,ff_cold --out build/h2/final_cmp -j 1`. Times are from the rise of clkc to the rise of valid. Each slope is the mean over both polarities of the time difference between residues an octave apart, divided by ln 2. The polarity difference is the largest difference between t(+r) and t(-r) over valid crossing 25, 50 and 75 percent of vdd, rounded to 1 fs. The input capacitance is the charge that a b2 step in reset draws from one top plate, divided by the plate's step, for the plate that steps down. The residue lost while deciding is the largest drop of the differential top-plate voltage from the rise of clkc to the decision. The charge drawn is the charge that flows from each top plate into the comparator over the same interval. The first-cut comparator (10/0.5 um input pair) gives the figures in parentheses on the same bench and arrays.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| t(+1 LSB), ps | 880.9 | 1121.8 | 1214.4 | 692.0 |
-| t(+4 LSB), ps | 820.2 | 1054.9 | 1118.6 | 636.7 |
-| t(+16 LSB), ps | 659.1 | 888.0 | 870.4 | 490.9 |
-| t(+0.1 LSB), ps | 972.5 | 1247.6 | 1401.7 | 752.9 |
-| S1, ps | 35.6 | 46.3 | 40.3 | 28.6 |
-| S4, ps | 76.0 | 72.3 | 117.6 | 75.2 |
-| S16, ps | 148.0 | 154.7 | 183.2 | 137.9 |
-| S16/S1 | 4.15 | 3.34 | 4.54 | 4.83 |
-| t(+16) - t(-16), ps | 0.000 | 0.000 | 0.000 | 0.000 |
-| input capacitance in reset, fF | 11.2 | 11.0 | 11.3 | 11.5 |
-| residue lost while deciding at 16 LSB, percent | 7.3 | 5.9 | 6.5 | 9.0 |
-| residue lost while deciding at 1 LSB, percent | 19.1 | 12.6 | 17.4 | 23.2 |
-| power at 40 MS/s, uW | 92.2 | 82.4 | 73.1 | 102.9 |
+| t(+0.1 LSB) / t(-0.1 LSB), ps | 937.4 / 937.4 | 1096.0 / 1096.3 | 1226.3 / 1227.0 | 811.2 / 811.2 |
+| t(+1 LSB) = t(-1 LSB), ps | 873.6 | 1008.7 | 1106.9 | 767.4 |
+| t(+4 LSB) = t(-4 LSB), ps | 814.8 | 955.4 | 1023.6 | 702.1 |
+| t(+16 LSB) = t(-16 LSB), ps | 649.4 | 806.8 | 790.4 | 528.6 |
+| S1, ps | 23.9 | 30.1 | 31.9 | 23.6 |
+| S4, ps | 74.3 | 63.4 | 104.8 | 81.9 |
+| S16, ps | 160.6 | 148.7 | 199.7 | 164.8 |
+| S16/S1 | 6.71 | 4.95 | 6.26 | 6.97 |
+| polarity difference at 16 LSB, ps | 0.000 | 0.000 | 0.000 | 0.000 |
+| input capacitance in reset, fF | 14.1 (11.3) | 13.7 (11.0) | 14.2 (11.3) | 14.2 (11.4) |
+| residue lost while deciding at 16 LSB, percent | 6.4 (4.8) | 5.0 (3.8) | 6.7 (4.9) | 7.6 (6.0) |
+| residue lost while deciding at 1 LSB, percent | 8.3 (12.9) | 7.1 (8.4) | 10.5 (12.1) | 11.7 (15.6) |
+| charge drawn up to the decision at 16 LSB, fC | 18.3 (16.5) | 20.4 (17.6) | 17.0 (14.1) | 17.3 (16.0) |
+| charge drawn up to the decision at 1 LSB, fC | 17.8 (18.2) | 19.9 (19.5) | 17.0 (16.3) | 17.8 (17.3) |
+| largest common-mode drop while deciding, mV | 25.1 (19.9) | 23.6 (18.1) | 22.7 (18.0) | 26.9 (25.0) |
+| power at 40 MS/s, uW | 75.4 | 66.8 | 56.2 | 85.5 |
 
-The negative-residue times agree with the positive ones at every corner. Power is the energy per decision over the bench's decisions times 160 million decisions per second. The bench also checks the reset just before each clkc rise. The first-stage nodes are within 3.3 mV of vdd, and outp, outn and valid below 0.04 mV at every corner.
+Power is the energy per decision over the bench's decisions times 160 million decisions per second. The bench also checks the reset just before each clkc rise. The first-stage nodes and the tail are within 1.4 mV of vdd, and valid is below 0.04 mV at every corner. The b1 step that the fixed reference gives is 32.76, 32.91, 32.90 and 32.58 LSB at the four corners.
 
-Note that valid at 0.1 LSB comes 1.40 ns after clkc at ss_cold. In C2 to C4 clkc follows the clock edge by about 0.4 ns, so valid meets the 1.8 ns of the timing plan only just. In C1 clkc waits for the sampler to open (see the sequencer document), and valid at 0.1 LSB comes at about 2.5 ns, before the sign window closes but after the 1.8 ns of the plan.
+valid for 0.1 LSB comes 1.23 ns after clkc at ss_cold. In C2 to C4 clkc follows the clock edge by up to 0.45 ns, so valid comes by 1.68 ns after the edge, within the 1.8 ns of the timing plan. The same holds in C1 only if clkc of C1 also follows the edge by 0.45 ns at most.
+
+The first-cut figures for today's design were made by the same bench with the first-cut comparator netlist put in place of the new one, in build/h2/today.
 
 ### Delay line
 
-Bench delay_line (benches/delay_line.sp), from `signoff sim signoff/pestle_sar.toml delay_line core_trim --corner tt,ss_hot,ss_cold,ff_cold -j 6`. The bench steps the code through all 64 values in each cycle type, with code and sel changing 2.7 ns into the cycle before, as the trim registers change them. The delay is from the rise of in to the rise of out. The largest step includes the bank's DNL.
+Bench delay_line (benches/delay_line.sp), from `signoff sim signoff/pestle_sar.toml delay_line --corner tt,ss_hot,ss_cold,ff_cold --out build/h2/final_dl -j 2`. The bench steps the code through all 64 values in each cycle type, with code and sel changing 2.7 ns into the cycle before, as the trim registers change them. The delay is from the rise of in to the rise of out. The largest step includes the bank's DNL. The range is the delay at code 63 less the delay at code 0.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| C2 base delay (code 0), ps | 550.7 | 776.2 | 786.9 | 399.0 |
-| C2 delay at code 63, ps | 639.4 | 862.6 | 884.5 | 483.8 |
-| C2 step, mean / largest / smallest, ps | 1.41 / 1.89 / 1.31 | 1.37 / 1.98 / 1.26 | 1.55 / 2.74 / 1.39 | 1.35 / 1.83 / 1.18 |
-| C3 base delay (code 0), ps | 685.2 | 925.3 | 980.5 | 517.3 |
-| C3 delay at code 63, ps | 845.4 | 1082.0 | 1160.8 | 672.4 |
-| C3 step, mean / largest / smallest, ps | 2.54 / 2.73 / 1.83 | 2.49 / 2.67 / 2.27 | 2.86 / 3.73 / 2.70 | 2.46 / 2.66 / 1.43 |
-| C4 base delay (code 0), ps | 727.0 | 955.7 | 1033.5 | 564.0 |
-| C4 delay at code 63, ps | 929.5 | 1151.7 | 1265.2 | 761.3 |
-| C4 step, mean / largest / smallest, ps | 3.21 / 3.50 / 2.10 | 3.11 / 3.30 / 2.62 | 3.68 / 4.17 / 3.45 | 3.13 / 3.42 / 1.22 |
+| C2 base delay (code 0), ps | 562.9 | 693.7 | 716.5 | 447.5 |
+| C2 range, ps | 141.5 | 138.6 | 149.7 | 132.5 |
+| C2 step, mean / largest / smallest, ps | 2.25 / 2.47 / 1.94 | 2.20 / 2.37 / 1.70 | 2.38 / 2.89 / 2.17 | 2.10 / 2.44 / 1.67 |
+| C2 step limit S16/40, ps | 4.01 | 3.72 | 4.99 | 4.12 |
+| C3 base delay (code 0), ps | 696.6 | 818.8 | 882.4 | 581.2 |
+| C3 range, ps | 198.2 | 195.8 | 211.5 | 188.8 |
+| C3 step, mean / largest / smallest, ps | 3.15 / 3.43 / 2.68 | 3.11 / 3.39 / 2.52 | 3.36 / 3.64 / 3.11 | 3.00 / 3.46 / 2.43 |
+| C3 step limit S4/16, ps | 4.64 | 3.96 | 6.55 | 5.12 |
+| C4 base delay (code 0), ps | 735.2 | 848.6 | 934.9 | 622.7 |
+| C4 range, ps | 254.2 | 244.3 | 276.5 | 247.3 |
+| C4 step, mean / largest / smallest, ps | 4.03 / 4.39 / 3.10 | 3.88 / 4.18 / 2.72 | 4.39 / 4.72 / 4.07 | 3.93 / 4.42 / 3.20 |
+| C4 step limit S1/4, ps | 5.98 | 7.51 | 7.98 | 5.91 |
 | monotonic in all three cycles | yes | yes | yes | yes |
-| power at 40 MS/s, uW | 55.3 | 49.0 | 43.7 | 62.4 |
+| power at 40 MS/s, uW | 133.7 | 118.6 | 101.9 | 150.8 |
 
-The largest steps hold against the limits of the slopes in the comparator table at every corner. In C2 the largest step is at most S16/67 (ss_cold), in C3 at most S4/27 (ss_hot) and in C4 at most S1/8.4 (ff_cold), against limits of S16/40, S4/16 and S1/4. The power counts every clkc as firing a leg, so it is an upper bound.
+The limits come from the slopes in the comparator table. The largest step is at most 0.86 of its limit, in C3 at ss_hot, and at most 0.75 of it elsewhere. The power counts every clkc as firing a leg, so it is an upper bound. Most of it recharges ramp and the bank.
 
 ### Trim codes
 
-Bench core_trim (benches/core_trim.sp), from `signoff sim signoff/pestle_sar.toml core_trim --corner tt,ss_hot,ss_cold,ff_cold -j 4`. For each threshold the bench applies a residue of exactly +T and -T through the DAC, and searches six trials MSB first as the calibration engine does, keeping a bit when g is 0. Each search ends on c, the last code below the flip. The trimmed code is (c+ + c- + 2) >> 1. The searches are repeated with a 7.8 mV input offset, three times the offset sigma below, added to both polarities.
+Bench core_trim (benches/core_trim.sp), from `signoff sim signoff/pestle_sar.toml core_trim --corner tt,ss_hot,ss_cold,ff_cold --out build/h2/final_core_trim -j 2`. For each threshold the bench applies a residue of exactly +T and -T through the DAC, and searches six trials MSB first as the calibration engine does, keeping a bit when g is 0. Each search ends on c, the last code below the flip. The trimmed code is (c+ + c- + 2) >> 1, limited to 63. The searches are repeated with a 4.97 mV input offset, three times the offset sigma below, added to both polarities.
 
 | Threshold | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| 16 LSB | c+ / c- | 48 / 48 | 36 / 36 | 15 / 15 | 45 / 45 |
-| 16 LSB | c+ / c- with 7.8 mV offset | 43 / 52 | 32 / 41 | 10 / 20 | 43 / 47 |
-| 16 LSB | trimmed code | 49 | 37 | 16 | 46 |
-| 4 LSB | c+ / c- | 37 / 37 | 27 / 27 | 26 / 26 | 36 / 36 |
-| 4 LSB | c+ / c- with 7.8 mV offset | 32 / 41 | 23 / 32 | 20 / 32 | 33 / 42 |
-| 4 LSB | trimmed code | 38 | 28 | 27 | 37 |
-| 1 LSB | c+ / c- | 35 / 35 | 33 / 33 | 30 / 30 | 31 / 31 |
-| 1 LSB | c+ / c- with 7.8 mV offset | 30 / 48 | 26 / 49 | 24 / 45 | 28 / 42 |
-| 1 LSB | trimmed code | 36 | 34 | 31 | 32 |
+| 16 LSB | c+ / c- | 29 / 29 | 39 / 39 | 25 / 25 | 30 / 30 |
+| 16 LSB | trimmed code | 30 | 40 | 26 | 31 |
+| 16 LSB | c+ / c- with the offset | 27 / 31 | 38 / 41 | 23 / 27 | 29 / 31 |
+| 16 LSB | trimmed code with the offset | 30 | 40 | 26 | 31 |
+| 4 LSB | c+ / c- | 30 / 30 | 34 / 34 | 35 / 35 | 35 / 35 |
+| 4 LSB | trimmed code | 31 | 35 | 36 | 36 |
+| 4 LSB | c+ / c- with the offset | 28 / 32 | 32 / 35 | 33 / 39 | 30 / 36 |
+| 4 LSB | trimmed code with the offset | 31 | 34 | 37 | 34 |
+| 1 LSB | c+ / c- | 28 / 28 | 32 / 32 | 34 / 34 | 32 / 32 |
+| 1 LSB | trimmed code | 29 | 33 | 35 | 33 |
+| 1 LSB | c+ / c- with the offset | 26 / 31 | 30 / 37 | 31 / 37 | 29 / 34 |
+| 1 LSB | trimmed code with the offset | 29 | 34 | 35 | 32 |
 
-Every code, with the offset spread included, lies between 10 and 52, inside the required 4 to 59. The trimmed codes at tt are the reset values of the trim registers.
+The trim registers in the calibration engine reset to the codes that the whole converter's own calibration finds at tt, not to those of this bench. In conv at tt (`signoff run signoff/pestle_sar.toml`) the engine writes 30, 21 and 23. The 4-LSB and 1-LSB codes lie about 10 and 6 codes below core_trim's, about 30 and 25 ps of delay, because in the converter the sequencer makes clkc, code, sel and the DAC steps, with the DAC moving 0.2 to 0.3 ns after the clock fall, while this bench drives them from sources.
 
 | Register | Reset value |
 |---|---|
-| register 16 (C2) | 49 |
-| register 4 (C3) | 38 |
-| register 1 (C4) | 36 |
+| register 16 (C2) | 30 |
+| register 4 (C3) | 21 |
+| register 1 (C4) | 23 |
 
-The same bench measures the step and the clkt delay at the trimmed code, and the residue that the DAC applies.
+The same bench measures the clkt delay and the step at the trimmed code, and the residue that the DAC applies.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| step at the trimmed code, 16 LSB, ps | 1.4 | 1.1 | 1.4 | 1.3 |
-| step at the trimmed code, 4 LSB, ps | 2.4 | 2.5 | 3.0 | 2.5 |
-| step at the trimmed code, 1 LSB, ps | 3.1 | 3.1 | 4.1 | 3.2 |
-| clkt at the trimmed code, 16 LSB, ps | 619.9 | 827.5 | 811.9 | 461.4 |
-| clkt at the trimmed code, 4 LSB, ps | 782.2 | 994.8 | 1057.2 | 608.9 |
-| clkt at the trimmed code, 1 LSB, ps | 843.2 | 1061.9 | 1147.3 | 664.0 |
-| residue applied at +16 LSB, LSB | 15.929 | 15.970 | 15.931 | 15.891 |
-| residue applied at +1 LSB, LSB | 0.994 | 0.997 | 0.992 | 0.991 |
+| clkt at the trimmed code, 16 LSB, ps | 629.5 | 775.2 | 770.1 | 514.4 |
+| clkt at the trimmed code, 4 LSB, ps | 795.6 | 927.9 | 1002.6 | 690.8 |
+| clkt at the trimmed code, 1 LSB, ps | 854.5 | 978.2 | 1088.3 | 754.0 |
+| step at the trimmed code, 16 / 4 / 1 LSB, ps | 2.40 / 2.58 / 3.59 | 2.25 / 3.13 / 3.71 | 2.25 / 3.36 / 4.11 | 1.68 / 2.96 / 3.56 |
+| residue applied at +16 LSB, LSB | 16.384 | 16.459 | 16.458 | 16.289 |
+| residue applied at +1 LSB, LSB | 1.024 | 1.028 | 1.028 | 1.018 |
 
-### Offset and noise
+Every clkt at a trimmed code comes within 1.09 ns of clkc, so with clkc up to 0.45 ns after the clock edge it comes by 1.54 ns, within the 1.6 ns of the timing plan.
+
+### Offset and mismatch
 
 The offset comes from 30 mismatch samples at tt. benches/comparator_offset.sp bisects the sampled level of one sample on the floating top plates until the decision flips. Run it from the project root with:
 
 ```
-mkdir -p build/core/offset && cd build/core/offset
-printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
-for s in $(seq 1 30); do sed "s/^.option seed=1$/.option seed=$s/" ../../../benches/comparator_offset.sp > run$s.sp; ngspice -b run$s.sp > run$s.log; done
-grep -h '^offset_mv' run*.log
+mkdir -p build/h2/offset && cd build/h2/offset
+for s in $(seq 1 30); do
+  mkdir -p seed$s
+  printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > seed$s/.spiceinit
+  sed "s/^.option seed=1$/.option seed=$s/" ../../../benches/comparator_offset.sp > seed$s/run.sp
+  (cd seed$s && ngspice -b run.sp > run.log 2>&1)
+done
+grep -h '^offset_mv' seed*/run.log
 ```
 
-Over seeds 1 to 30 the offset has a mean of 0.05 mV and a sigma of 2.59 mV, with extremes of -5.11 and +5.16 mV. The sigma is above the 2 mV of the plan's comparator budget, because the input pair was made small for the floating top plates. Its 3-sigma value is the offset that the trim search above uses.
+Over seeds 1 to 30 the offset has a mean of 0.20 mV and a sigma of 1.66 mV, with extremes of -3.01 and +3.36 mV. Three times this sigma (4.97 mV) is the offset that the trim search above uses. Note that these 30 samples lie below the sigma that the PDK's mismatch coefficients predict. Shifting each device's threshold by its own sigma, one device at a time, gives 1.84 mV for the input pair, 0.47 mV for the injectors and 1.91 mV in all, so another set of 30 samples can come close to 2 mV.
 
-The noise has not been estimated yet. A .noise estimate of the first stage in its integrating state is still to be done.
+The mismatch of the thresholds' own timing comes from 10 samples (seeds 1 to 10) at tt, from `signoff sim signoff/pestle_sar.toml comparator --corner tt --samples 10 --out build/h2/final_mc_cmp -j 2` and `signoff sim signoff/pestle_sar.toml delay_line --corner tt --samples 10 --out build/h2/final_mc_dl -j 2`. t0 is the mean of t(+T) and t(-T) of a sample, which is what the trim follows. The line's delay is taken at code 31.
+
+| Threshold | t0 sigma, ps | line delay sigma, ps | 4-sigma draw of both, added, ps | in codes of the smallest mean step | codes at the corners with the offset | codes with the draw |
+|---|---|---|---|---|---|---|
+| 16 LSB (C2) | 3.31 | 3.02 | 25.3 | 12.0 | 23 to 41 | 11 to 53 |
+| 4 LSB (C3) | 4.31 | 4.27 | 34.3 | 11.4 | 28 to 39 | 16 to 51 |
+| 1 LSB (C4) | 4.87 | 5.02 | 39.6 | 10.2 | 26 to 37 | 15 to 48 |
+
+Every code, with the corners, the 3-sigma offset and a 4-sigma draw of t0 and of the line added in the worse direction, lies between 11 and 53, inside the required 4 to 59. The 6-bit bank holds both the step and the range in every cycle, so no coarse base is needed. In the mismatch samples every cycle stays monotonic, and the largest steps are 2.56, 3.54 and 4.58 ps.
+
+The noise has not been estimated yet. A .noise estimate of the first stage in its integrating state is still to be done. The pre nodes now carry less capacitance than in the first cut, so the estimate matters.
+
+## Crossed corners
+
+The four crossed corners of benches/crossed.toml were run once with the comparator, delay_line and core_trim benches, from `signoff sim benches/crossed.toml comparator --out build/h2/crossed_cmp -j 2` and the same command with delay_line (build/h2/crossed) and core_trim (build/h2/crossed_ct).
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+| t(0.1 LSB), ps | 1061.7 | 862.1 | 1264.4 | 775.3 |
+| largest step against its limit, C2 / C3 / C4, ps | 3.15/5.24, 4.41/7.03, 5.61/8.40 | 2.01/3.07, 2.78/3.09, 3.54/6.04 | 2.89/5.39, 3.64/7.19, 4.72/8.67 | 2.44/3.78, 3.46/4.66, 4.42/5.33 |
+| trimmed codes, 16 / 4 / 1 LSB | 16 / 23 / 26 | 41 / 37 / 35 | 34 / 47 / 44 | 22 / 24 / 23 |
+| codes with the offset, lowest and highest | 13 to 27 | 31 to 42 | 30 to 49 | 20 to 26 |
+| clkt at the trimmed 1-LSB code, ps | 981.1 | 785.0 | 1127.9 | 714.7 |
+
+Every figure meets its limit at the crossed corners. Two margins are thin there. At ss_cold_hv the 16-LSB code with the offset goes down to 13, and at ss_cold_rc_low the 4-LSB code goes up to 49, so a 4-sigma draw of t0 and of the line would take them to about 1 and 61. The line has no resistor or MIM capacitor, so its delays at ss_cold_rc_low and ff_cold_rc_high equal those at ss_cold and ff_cold. The comparator is slower at ss_cold_rc_low than at ss_cold because the smaller array lets the input pair's channel charge pull the top plates' common mode further down.
 
 ## Limits and open points
 
-- The 16-LSB code spreads over 42 codes across the corners and the 3-sigma offset, mostly because it sits low at ss_cold (10 to 20), where the C2 delay is long against the comparator.
-- The offset sigma of 2.59 mV is above the plan's 2 mV.
-- valid at 0.1 LSB in C1 comes after the 1.8 ns of the timing plan at ss_cold, because clkc waits for the sampler to open.
-- The transient step of the comparator bench is 5 ps. At 4 ps ngspice stopped with a timestep too small at a clock breakpoint at tt.
-- The three cells have 72 transistors, of which 18 form the trim bank and its drivers.
-- The power of tcomp is not measured on its own.
+- The charge that the first stage draws from the top plates up to a decision at 16 LSB is 8 to 20 percent above the first cut's at the four corners, and the largest common-mode drop while deciding is 8 to 30 percent larger. The charge follows the input pair's gate area times its overdrive, and the area is what brings the offset below 2 mV. At 1 LSB the charge is within 5 percent of the first cut's and the residue lost while deciding is lower. A weaker tail switch lowers the overdrive and the charge but slows the decision at ss_cold, and a charge canceller on the plates adds input capacitance.
+- The offset sigma is 1.66 mV over the 30 samples and about 1.9 mV by the PDK's coefficients. The input capacitance in reset (14 fF) leaves little room for a larger pair, because both grow with the gate area.
+- The comparator's noise has not been estimated.
+- The delay line draws about 134 uW at tt, against 55 uW in the first cut, because the larger bank gives the range that the mismatch draw needs.
+- Near its flip the time comparator can leave g at an intermediate level for the rest of the cycle, because the TSPC flip-flop has no regeneration. The benches read g 2.7 ns into the next cycle.
