@@ -9,9 +9,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 ENGINE_RTL := rtl/cal_engine.sv rtl/cal_engine_view.sv
 
-.PHONY: all netlists cosim sim test blocks crossed convergence convergence-nominal convergence-tight clean
+.PHONY: all netlists cosim layout sim test blocks crossed convergence convergence-nominal convergence-tight clean
 
-all: netlists cosim
+all: netlists cosim build/core/core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -38,12 +38,34 @@ build/cosim/servo.so: benches/servo.sv
 	@test -s build/cosim/servo/servo.so || { cat build/cosim/servo/vlnggen.log; echo "no servo.so"; exit 1; }
 	mv build/cosim/servo/servo.so $@
 
+# schematic of the drawn core for LVS: its three leaves and the core level without wire estimates
+build/core/core.spice: build/xschem/comparator.spice build/xschem/delay_line.spice build/xschem/tcomp.spice spice/core.spice
+	@mkdir -p build/core
+	cat build/xschem/comparator.spice build/xschem/delay_line.spice build/xschem/tcomp.spice >$@
+	sed '/^cwire_/d; /^\* wire estimates/d' spice/core.spice >>$@
+
+# draw the core with Magic; the script writes build/layout/core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl >magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -40 build/layout/magic.log; echo "no core.gds"; exit 1; }
+
+# plot the drawn core for doc/core.md with the klayout module
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< $@
+
 sim: all
 	signoff sim signoff/pestle_sar.toml conv --corner tt
 
+# The core's configuration runs on two cores beside the converter's, and prints when both are done.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pestle_sar.toml
+	signoff run signoff/core.toml -j 2 >build/core_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/pestle_sar.toml; converter=$$?; \
+	wait $$core; drawn=$$?; cat build/core_signoff.log; \
+	test $$converter -eq 0 && test $$drawn -eq 0
 
 # Longer runs outside CI, each recorded in doc/ with its figures
 

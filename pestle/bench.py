@@ -18,6 +18,7 @@ VCM = 0.9
 
 REFERENCE = ROOT / "benches" / "reference.spice"
 REFERENCE_LINE = re.compile(r"^\.param vr=([0-9.]+)\s*$", re.M)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
 
 # KLU factors the whole converter's matrix in about half the time of the default solver, and a
 # 1e12 ohm shunt keeps it from a singular matrix under some mismatch draws. The tolerances are
@@ -95,10 +96,21 @@ def has_mismatch(corner):
     return "MC_MM_SWITCH=1" in corner.header.read_text()
 
 
+def defined_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines, in lower case."""
+    text = Path(netlist).read_text()
+    return {name.lower() for name in SUBCKT_LINE.findall(text)}
+
+
 def prelude(title, header, netlist, levels=HIERARCHY):
-    """Title, models, leaf cells and the hand-written levels."""
+    """Title, models, leaf cells and the hand-written levels.
+
+    A level that signoff's netlist already defines is a drawn cell, whose extracted netlist
+    takes the place of the hand-written one.
+    """
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in levels]
+    drawn = defined_cells(netlist)
+    lines += [f".include {ROOT / 'spice' / (name + '.spice')}" for name in levels if name not in drawn]
     return lines
 
 

@@ -18,7 +18,7 @@ pestle-sar is a 7-bit, 40 MS/s differential SAR ADC on SKY130 for one IF channel
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/pestle_sar.toml --only spec`, run on 2026-12-20 on the working tree that became the commit after d9fc869 (the run took 2264 s of wall time while other simulations shared the machine). Every transistor figure comes from the schematic netlists (no layout is drawn yet), and the model and logic rows have nothing to measure yet; those rows are listed in signoff/pending with their reasons. The converter uses one reference at every corner and mismatch sample: vr = 0.8314 V, written in benches/reference.spice with the run that made it.
+The table is spec/table.md of `signoff run signoff/pestle_sar.toml --only spec`, run on 2026-12-20 on the working tree that became the commit after d9fc869 (the run took 2264 s of wall time while other simulations shared the machine). Every transistor figure comes from the schematic netlists, and the model and logic rows have nothing to measure yet; those rows are listed in signoff/pending with their reasons. The converter uses one reference at every corner and mismatch sample: vr = 0.8314 V, written in benches/reference.spice with the run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,13 +53,25 @@ The exact staircase is specified at tt only. At the other corners conv prints it
 
 The trimmed codes (16, 4 and 1 LSB) are 31/22/23 at tt, 48/18/23 at ss_hot, 30/25/26 at ss_cold, 29/28/28 at ff_cold and 28 to 30, 19 to 21 and 20 to 23 over the four mismatch samples, all between 4 and 59 and none with cal_fail. Calibration ends 71 clock cycles after reset release. The crossed corners, run by `make crossed` outside CI, are recorded in doc/crossed.md.
 
+## Drawn core
+
+The core (comparator, delay line and tcomp) is drawn by layout/core.tcl, a Magic script that places the PDK's devices and draws every wire, and has its own configuration, signoff/core.toml. `signoff run signoff/core.toml` on 2026-12-20 gave DRC 0 errors (the PDK's KLayout deck and Magic's full rules), an LVS match, 133.69 x 40.04 um (5353 um2) and 560 fF of wiring. Its one row is missed on the extracted core, and conv and thresh therefore still simulate the schematic core with its wire estimates:
+
+| Core row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Core, extracted: time-comparator decisions on the wrong side of a trimmed threshold | at most 0 | 2 | 5 | 6, zero not found | 0 | missed on the extracted layout |
+
+The wiring slows the comparator's latch more than the delay line, so the trims run to code 63. doc/core.md (Layout) gives the floorplan, the wiring of each net and the attempts, and the row stands in signoff/pending. On the schematic core the row is met at tt. A planted fault, the delay line's C2 leg drawn 0.5 um long instead of 1.15 um (tests/faults/delay_leg_length.patch), is caught by the same bench on the schematic core at tt.
+
+![Layout of the core](doc/core_layout.png)
+
 ## Building and testing
 
-You need the machine's tools on PATH: ngspice 45 (with d_cosim, its Icarus shim and vlnggen), Icarus Verilog, Verilator with a C++ compiler (for the threshold servo), xschem, Yosys with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need the machine's tools on PATH: ngspice 45 (with d_cosim, its Icarus shim and vlnggen), Icarus Verilog, Verilator with a C++ compiler (for the threshold servo), xschem, Magic, Netgen and KLayout, Yosys with read_slang, Python 3 with numpy and pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ```
-make        # netlist every xschem leaf and build the engine's cosimulation images
-make test   # unit tests, then signoff run signoff/pestle_sar.toml
+make        # netlist every xschem leaf, draw the core and build the engine's cosimulation images
+make test   # unit tests, then signoff run on signoff/pestle_sar.toml and signoff/core.toml
 ```
 
 `make sim` runs the conversion bench at tt and prints the staircase codes. `.ci/run` installs what the build uses, builds from source, runs `make test` and prints signoff/pending.
@@ -100,9 +112,10 @@ The benches' tolerances are ngspice's defaults (reltol 1e-3, abstol 1e-12 A, vnt
 |---|---|
 | xschem/ | Leaf cells: sampler, dac_switch, comparator, tcomp, delay_line and the logic leaves |
 | spice/ | Hand-written levels: cdac, core, sar_seq, trim_regs, the engine's ngspice view, pestle_sar |
+| layout/ | The core's Magic script and its plot |
 | rtl/ | cal_engine.sv and its cosimulation wrapper |
 | benches/ | Block benches (ngspice decks), the conversion, threshold and sequencer benches, the threshold servo, the converter's reference and the crossed corners |
 | pestle/ | Bench and measurement code in Python |
-| tests/ | Unit tests of the measurements, the servo and the engine |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | Unit tests of the measurements, the benches, the servo and the engine, and the planted faults |
+| signoff/ | The converter's and the core's configurations, the locked limits and the pending list |
 | doc/ | Block descriptions, the design review and the design failures |

@@ -122,7 +122,7 @@ The limits come from the slopes in the comparator table. The largest step is at 
 
 ### Trim codes
 
-Bench core_trim (benches/core_trim.sp), from `signoff sim signoff/pestle_sar.toml core_trim --corner tt,ss_hot,ss_cold,ff_cold --out build/h2/final_core_trim -j 2`. For each threshold the bench applies a residue of exactly +T and -T through the DAC, and searches six trials MSB first as the calibration engine does, keeping a bit when g is 0. Each search ends on c, the last code below the flip. The trimmed code is (c+ + c- + 2) >> 1, limited to 63. The searches are repeated with a 4.97 mV input offset, three times the offset sigma below, added to both polarities.
+Bench core_trim (benches/core_trim.sp, whose frames are in benches/core_trim.cir), from `signoff sim signoff/pestle_sar.toml core_trim --corner tt,ss_hot,ss_cold,ff_cold --out build/h2/final_core_trim -j 2`. For each threshold the bench applies a residue of exactly +T and -T through the DAC, and searches six trials MSB first as the calibration engine does, keeping a bit when g is 0. Each search ends on c, the last code below the flip. The trimmed code is (c+ + c- + 2) >> 1, limited to 63. The searches are repeated with a 4.97 mV input offset, three times the offset sigma below, added to both polarities.
 
 | Threshold | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -139,7 +139,9 @@ Bench core_trim (benches/core_trim.sp), from `signoff sim signoff/pestle_sar.tom
 | 1 LSB | c+ / c- with the offset | 26 / 31 | 30 / 37 | 31 / 37 | 29 / 34 |
 | 1 LSB | trimmed code with the offset | 29 | 34 | 35 | 32 |
 
-The trim registers in the calibration engine reset to the codes that the whole converter's own calibration finds at tt, not to those of this bench. In conv at tt (`signoff run signoff/pestle_sar.toml`) the engine writes 30, 21 and 23. The 4-LSB and 1-LSB codes lie about 10 and 6 codes below core_trim's, about 30 and 25 ps of delay, because in the converter the sequencer makes clkc, code, sel and the DAC steps, with the DAC moving 0.2 to 0.3 ns after the clock fall, while this bench drives them from sources.
+The trim registers in the calibration engine reset to the codes that the whole converter's own calibration finds at tt, not to those of this bench. In conv at tt the engine writes 31, 22 and 23 (README, Results); its reset codes, 30, 21 and 23, come from an earlier conv run at tt. The 4-LSB and 1-LSB codes lie about 10 and 6 codes below core_trim's, about 30 and 25 ps of delay, because in the converter the sequencer makes clkc, code, sel and the DAC steps, with the DAC moving 0.2 to 0.3 ns after the clock fall, while this bench drives them from sources.
+
+After the searches the bench checks the trimmed thresholds as the core's configuration judges them. It first bisects the comparator's own zero in eight frames without a DAC step, on the sign that the sign register takes in C1, from -2 to +2 LSB. With the trimmed codes in place it then samples that zero plus 1, -1, 0.5 and -0.5 LSB in frames at +T and again at -T, so that the residue lies 1 LSB (16-LSB threshold) or 0.5 LSB (4-LSB and 1-LSB thresholds) inside or outside each threshold. Each g that falls on the wrong side prints a line that starts with "miss:", and misses counts them (row core_threshold_decisions of the core's configuration, at most 0). The core's configuration (signoff/core.toml) runs benches/core_check.sp, which includes the same frames and stops after the checks, so it leaves out the searches with the offset and the step at the trimmed code. At tt on the schematic both decks give misses = 0 with the comparator's zero at +0.03 LSB (`signoff sim signoff/core.toml core_trim --corner tt --schematic`).
 
 | Register | Reset value |
 |---|---|
@@ -210,3 +212,86 @@ Every figure meets its limit at the crossed corners. Two margins are thin there.
 - The comparator's noise has not been estimated.
 - The delay line draws about 134 uW at tt, against 55 uW in the first cut, because the larger bank gives the range that the mismatch draw needs.
 - Near its flip the time comparator can leave g at an intermediate level for the rest of the cycle, because the TSPC flip-flop has no regeneration. The benches read g 2.7 ns into the next cycle.
+
+## Layout
+
+The core is drawn by layout/core.tcl, a Magic script that places the PDK's transistors with magic::gencell and draws every wire itself. `make layout` runs it in build/layout and writes build/layout/core.gds, and `make doc/core_layout.png` plots the result with layout/plot.py. At its end the script prints the cell's size and Magic's DRC count, and its log is build/layout/magic.log.
+
+![Layout of the core](core_layout.png)
+
+### Floorplan
+
+The cell is 133.69 um wide and 40.04 um high. It has two bands that share the vss rail along its middle. The upper band holds the comparator without its input pair. Its nfets sit on the vss rail, a routing channel lies above them and its pfets hang from the upper vdd rail. The valid gate is placed at the comparator's axis, and the output inverters, the latch, the injectors with their precharge and release devices, and the detectors follow outwards on each side, in that order. tcomp follows on the right, next to valid, and then the clock driver and the ramp detector. The lower band is drawn upside down, with its nfets hanging from the vss rail, its channel below them and its pfets on the lower vdd rail. It holds the input pair at the same axis, the tail switch, the foot switch and the three legs on either side of the pair, and to the right the select switches, Mpre, the base capacitors and the trim bank.
+
+Each transistor has a column of its own, so no wire of one device meets a wire of another. A source or drain strip that goes to a supply runs straight into its rail on metal1. Every other terminal climbs on a minimum-width metal2 line into its band's channel, where each net has a horizontal metal3 track at a pitch of 0.7 um, and a via2 on a wider pad joins the two. The gate contacts of a device are joined by a metal1 bar that ends in a via beside the device, on the side away from the comparator's axis. Four nets pass between the two channels on metal2 risers, in columns that carry no other metal2: pre_p and pre_n at 1.75 um to the left and right of the axis, clkc at 6.3 um on both sides, and ramp. The two vdd rails are joined by a metal2 strap at the left-hand edge.
+
+Each rail lies on a continuous tap row (substrate taps under vss, n-well taps under vdd), and each pfet row shares one n-well with its rail. No device reaches more than about 5 um from a tap.
+
+Devices wider than 4 um (3.3 um for L = 1.15 um) are drawn with fingers. Devices of L = 0.15 um are drawn as separate single-finger instances instead, because the PCell alternates their gate contacts between the two ends of the device. LVS merges the parallel parts. The finger widths are rounded to 10 nm, so each drawn width is within 0.2 percent of the schematic's.
+
+| Device | Schematic W / L, um | Drawn |
+|---|---|---|
+| Minp, Minn | 6.5 / 1.15 | two instances of 3.25 each (common centroid) |
+| Mleg0, Mleg1, Mleg2 | 38.5, 26, 19 / 1.15 | a half on each side of the pair, of 6 x 3.21, 4 x 3.25 and 3 x 3.17 um fingers |
+| Mfoot | 10.78 / 0.15 | four instances of 2.70, two on each side of the pair |
+| Mtail | 6 / 0.15 | two instances of 3, one on each side of the pair |
+| Mtailpre | 1 / 0.15 | two instances of 0.5, one on each side of the pair |
+| Minjp, Minjn | 14 / 0.3 | 4 fingers of 3.5 |
+| Msel0 | 6 / 0.15 | two instances of 3 |
+| Mbankn5 | 7.39 / 0.15 | two instances of 3.70 |
+| Mbasea, Mbaseb | 11.5, 8 / 0.3 | 3 fingers of 3.83 and 2 fingers of 4 |
+| Mcap4, Mcap5 | 7.32, 14.63 / 0.3 | 2 and 4 fingers of 3.66 |
+
+The 73 transistors of the schematic are drawn as 85 instances with 118 fingers in all. The two dummies of the input pair come on top.
+
+### Matching
+
+The input pair is one row of six L = 1.15 um fingers in the order dummy, A, B, B, A, dummy, where A is Minp and B is Minn. Both centroids lie on the axis. The dummies have the pair's size and all four terminals on vss, so LVS drops them. The B fingers are turned so that the drains of each side face each other and the sources face outwards, so each pre node runs beside the other pre node rather than beside the tail. The legs continue the same row on both sides, in halves of equal size, so they share the pair's axis and follow its gradients.
+
+The comparator is mirrored about the same axis. Every device of the left half has its image on the right with the p and n nets swapped, including the direction of its gate contact. The two nfet stacks of the valid gate are split by their gates, so that the stack devices driven by det_p sit on the left and those driven by det_n on the right. The detector nodes therefore never cross the axis.
+
+The tracks follow the mirror too. A pair of nets that stays on its own side of the axis (pre, det, out and inj in the upper channel) shares one track. The pairs that cross the axis are stacked in mirror order around clkc (stack and lat in the upper channel, pre and the inputs in the lower one), so that each net has the image of the other's neighbours. Their stubs and risers run on through the whole of that stack, so that both nets of a pair cross the same tracks. Mirrored nets also get mirrored lengths, so a shorter track is drawn out to the length of its partner. Note that the core's outline is not centred on the axis, because tcomp and the trim bank lie to the right.
+
+### Checks
+
+From `signoff run signoff/core.toml --only drc,lvs,pex`. `signoff extract signoff/core.toml core` runs the same match in seconds and writes build/extracted/core.spice.
+
+| Check | Result |
+|---|---|
+| drc, the PDK's KLayout deck and Magic's full rules | 0 errors |
+| lvs, Magic extraction and netgen | match |
+| size | 133.69 x 40.04 um (core.area_um2 = 5353.1) |
+| wiring capacitance (core.wiring_fF) | 559.5 fF |
+
+Antenna and density rules were not run.
+
+The table below gives each net's wiring capacitance in fF from the extracted layout: the sum of its capacitance to the substrate, the supplies and every other net, from build/signoff/core/netlists/core.spice of the same run. The devices' own junction and gate capacitances are not included.
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| lat_p | 14.9 | lat_n | 14.9 |
+| pre_p | 12.8 | pre_n | 13.0 |
+| det_p | 10.6 | det_n | 10.6 |
+| inj_p | 5.0 | inj_n | 5.3 |
+| stack_a | 3.7 | stack_b | 3.7 |
+| inp | 5.2 | inn | 5.2 |
+| outp | 2.5 | outn | 2.6 |
+| tail | 15.3 | valid | 9.5 |
+| clkc | 33.6 | clkt | 9.7 |
+| ramp | 30.9 | foot | 46.8 |
+| leg0 | 27.1 | leg1 | 24.0 |
+| leg2 | 20.8 | vcm | 46.3 |
+
+Mirrored nets differ by at most 0.3 fF in total, but the mix differs on the latch nodes. lat_n couples 0.6 fF more than lat_p to valid, whose track runs on to tcomp on the right, and lat_p couples 0.55 fF more than lat_n to its own detector node. pre_n couples 0.3 fF more than pre_p to the tail, whose track lies two tracks from pre_n's and six from pre_p's. The wire estimates in spice/core.spice (8 fF on clkc, 3 fF on clkt, 5 fF on valid) are well below these figures, and the comparator's inner nodes and the delay line's ramp, foot and leg nodes carry no estimate at all.
+
+### Trim on the extracted core
+
+Bench core_trim of signoff/core.toml (benches/core_check.sp, the searches and checks of core_trim without the offset searches) on the extracted core, from `signoff sim signoff/core.toml core_trim --corner CORNER --out build/layout/trim_v8_CORNER -j 1` for each of the four corners. The sampler, the DAC switches, the inv4 drivers and the two tcomp cells of the sign register and its dummy stay schematics.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| comparator's zero, LSB | 0.094 | 0.594 | beyond 1.9, run stopped | 0.094 |
+| trimmed code, 16 / 4 / 1 LSB | 63 / 60 / 46 | 63 / 63 / 63 | 63 / 63 / 63 | 54 / 56 / 45 |
+| misses (row core_threshold_decisions, at most 0) | 2 | 5 | not measured | 0 |
+
+The row is missed on the extracted layout. The wiring slows the comparator's decision more than it slows the delay line, so the trims run to the top of the range, where the schematic's codes (Trim codes, above) lie between 26 and 40. The two misses at tt are both at the 16-LSB threshold. At ss_cold the sign register read 0 in every frame of the zero search, up to its limit of 1.97 LSB, so the run stopped. This points to a comparator that no longer decides near zero before the sign register samples outp. valid's wiring has the largest effect. With the 17 fF of wiring on valid taken out of an earlier extraction, every decision at tt fell on the right side, with codes of 17, 18 and 13. The floorplan above puts the valid gate at the axis and tcomp beside it for this reason, which brought valid from 22 to 9.5 fF. To close the row, either the comparator and the line must be sized with these loads, or the comparator's nodes need a denser layout than one column per device.

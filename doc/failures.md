@@ -125,3 +125,20 @@ Each entry is a design failure met, with its cause and the fix that went in at t
 **Icarus rejected parts of the first RTL.** Icarus 13 does not take `'{default: ...}` patterns or part-selects of variable-indexed packed arrays in `always_comb` loops. Those parts were rewritten with packed arrays, a generate loop and a function.
 
 **Rail cases of the engine testbench were wrong.** The converter model compared an unsigned 6-bit code with a negative flip code, which made the comparison unsigned. The code is converted to int first.
+
+## Core layout
+
+**Vias missed their enclosure.** Magic's full rules found 3603 errors where metal narrower than a via missed the enclosure rule in one direction. The metal around each via is now 0.03 um (metal1) and 0.045 um (metal2 and up) wider.
+
+**Short multi-finger devices broke their gate bars.** The PCell alternates the gate contacts of L = 0.15 um devices with several fingers and shifts their diffusion. Those devices are drawn as separate single-finger instances.
+
+**Integer division in Tcl.** `13/4` gave fingers of 3 um. The script uses `double()`.
+
+**A spread first floorplan.** A 116 um comparator row put 32 fF on each latch node, and 29 fF against 34 fF on the two detector nodes. The rows were reordered and the input pair moved to the lower band beside the delay line's legs.
+
+**Comparator offset from wiring.** The comparator's zero sat at -1.09 LSB on the extracted core because pre_p saw 3.3 fF to tail against 0.9 fF for pre_n. Mirrored tracks and risers, a flipped Minn and stubs that run through the whole mirrored stack bring it to 0.09 LSB at tt.
+
+**Compactions that made it worse.** Overlapping the n and p rows raised the wiring to 595 fF and broke the symmetry, gate vias over the rail strips raised the latch and detector loads, and valid as the middle track raised its load and skewed the latch.
+
+**Extracted core misses its row.** The wiring slows the comparator more than the delay line. On the extracted core the trimmed codes reach 63 at tt, ss_hot and ss_cold, the zero at ss_cold lies beyond the bisection's range because the sign register reads 0 in every frame, and core_trim counts misses at tt and ss_hot. Taking the 17 fF of valid's wiring out of an extracted netlist gave no miss at tt with codes 17, 18 and 13, so the comparator's output stage and the delay line must be sized for the drawn loads. Not fixed; see signoff/pending.
+
