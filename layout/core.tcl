@@ -9,7 +9,7 @@ load core
 
 set railHalf 150
 set railGap 100
-set slotGap 100
+set slotGap 60
 set trackPitch 140
 set jog 90
 
@@ -236,6 +236,18 @@ foreach {net kind} $risers {
 set xmax [expr {$xmax + 200}]
 set xmin [expr {$xmin - 400}]
 
+# Give each mirrored pair of a list one track, counting on from track t
+proc share {nets fixedName trackName} {
+    upvar $fixedName fixed $trackName t
+    foreach net $nets {
+        if {$net ne "-"} {
+            dict set fixed $net $t
+            dict set fixed [mirror_net $net] $t
+        }
+        incr t
+    }
+}
+
 # Assign the channel tracks
 proc assign {band under palindrome over} {
     global plans risers riserX tracks block blockTracks
@@ -280,12 +292,7 @@ proc assign {band under palindrome over} {
     # empty.
     set fixed {}
     set t 0
-    foreach net $under {
-        if {$net eq "-"} { incr t; continue }
-        dict set fixed $net $t
-        dict set fixed [mirror_net $net] $t
-        incr t
-    }
+    share $under fixed t
     set first $t
     if {[llength $palindrome]} {
         set sides [lrange $palindrome 0 end-1]
@@ -296,12 +303,7 @@ proc assign {band under palindrome over} {
         }
     }
     set blockTracks($band) [list $first [expr {$t - 1}]]
-    foreach net $over {
-        if {$net eq "-"} { incr t; continue }
-        dict set fixed $net $t
-        dict set fixed [mirror_net $net] $t
-        incr t
-    }
+    share $over fixed t
     set count $t
 
     # Pack every other net by the left-edge rule
@@ -340,7 +342,7 @@ proc assign {band under palindrome over} {
 }
 
 # Assign both channels, pre and the detector nodes on shared tracks next to the nfets
-set countA [assign A {pre_p det_p outp} {stack_a lat_p clkc} {inj_p - valid}]
+set countA [assign A {pre_p det_p outp} {stack_a lat_p clkc} {inj_p valid}]
 set countB [assign B {-} {pre_p inp clkc} {- tail foot vcm leg0 leg1 leg2}]
 puts "tracks: $countA above, $countB below"
 
@@ -391,12 +393,14 @@ proc landing {x y} {
 }
 
 # Run a stub on metal2 from a terminal to its track
-# A stub of the palindrome runs on across all of it, so that mirrored nets cross alike.
+# A stub of the lower palindrome runs on across all of it, so that the pre and input nets
+# cross alike. The comparator's stubs stop at their own track, because running them on
+# added 1.6 fF to each latch node.
 proc stub {band net x y dir} {
     global block blockTracks trackPitch
     set ty [track_y $band $net]
     set end $ty
-    if {[dict exists $block($band) $net]} {
+    if {$band eq "B" && [dict exists $block($band) $net]} {
         foreach t $blockTracks($band) {
             set ends [track_y_of $band $t]
             if {($ends - $end)*$dir > 0} { set end $ends }

@@ -55,13 +55,13 @@ The trimmed codes (16, 4 and 1 LSB) are 31/22/23 at tt, 48/18/23 at ss_hot, 30/2
 
 ## Drawn core
 
-The core (comparator, delay line and tcomp) is drawn by layout/core.tcl, a Magic script that places the PDK's devices and draws every wire, and has its own configuration, signoff/core.toml. `signoff run signoff/core.toml` on 2026-12-20 gave DRC 0 errors (the PDK's KLayout deck and Magic's full rules), an LVS match, 133.69 x 40.04 um (5353 um2) and 560 fF of wiring. Its one row is missed on the extracted core, and conv and thresh therefore still simulate the schematic core with its wire estimates:
+The core (comparator, delay line and tcomp) is drawn by layout/core.tcl, a Magic script that places the PDK's devices and draws every wire, and has its own configuration, signoff/core.toml. `signoff run signoff/core.toml -j 4` on 2026-12-21 gave DRC 0 errors (the PDK's KLayout deck and Magic's full rules), an LVS match and 124.69 x 39.34 um (4905.5 um2), with 533 fF of wiring in the extracted netlist. Its one row is missed on the extracted core, and conv and thresh therefore still simulate the schematic core with its wire estimates:
 
 | Core row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Core, extracted: time-comparator decisions on the wrong side of a trimmed threshold | at most 0 | 2 | 5 | 6, zero not found | 0 | missed on the extracted layout |
+| Core, extracted: time-comparator decisions on the wrong side of a trimmed threshold | at most 0 | 0 | 4 | zero not found | 0 | missed on the extracted layout |
 
-The wiring slows the comparator's latch more than the delay line, so the trims run to code 63. doc/core.md (Layout) gives the floorplan, the wiring of each net and the attempts, and the row stands in signoff/pending. On the schematic core the row is met at tt. A planted fault, the delay line's C2 leg drawn 0.5 um long instead of 1.15 um (tests/faults/delay_leg_length.patch), is caught by the same bench on the schematic core at tt.
+The wiring slows the comparator more than the delay line, so the trims run high (62/58/43 at tt, 63/63/60 at ss_hot), and at ss_cold the comparator no longer decides near zero before the sign register samples it. doc/core.md (Layout) gives the floorplan, the wiring of each net and the attempts, and the row stands in signoff/pending. On the schematic core the row is met at tt. A planted fault, the delay line's C2 leg drawn 0.5 um long instead of 1.15 um (tests/faults/delay_leg_length.patch), is caught by the same bench on the schematic core at tt.
 
 ![Layout of the core](doc/core_layout.png)
 

@@ -215,15 +215,15 @@ Every figure meets its limit at the crossed corners. Two margins are thin there.
 
 ## Layout
 
-The core is drawn by layout/core.tcl, a Magic script that places the PDK's transistors with magic::gencell and draws every wire itself. `make layout` runs it in build/layout and writes build/layout/core.gds, and `make doc/core_layout.png` plots the result with layout/plot.py. At its end the script prints the cell's size and Magic's DRC count, and its log is build/layout/magic.log.
+The core is drawn by layout/core.tcl, a Magic script that places the PDK's transistors with magic::gencell and draws every wire itself. `make layout` runs it in build/layout and writes build/layout/core.gds, and `make doc/core_layout.png` plots the result with layout/plot.py. The script prints the riser columns, the number of channel tracks, the cell's size and Magic's DRC count, and its log is build/layout/magic.log.
 
 ![Layout of the core](core_layout.png)
 
 ### Floorplan
 
-The cell is 133.69 um wide and 40.04 um high. It has two bands that share the vss rail along its middle. The upper band holds the comparator without its input pair. Its nfets sit on the vss rail, a routing channel lies above them and its pfets hang from the upper vdd rail. The valid gate is placed at the comparator's axis, and the output inverters, the latch, the injectors with their precharge and release devices, and the detectors follow outwards on each side, in that order. tcomp follows on the right, next to valid, and then the clock driver and the ramp detector. The lower band is drawn upside down, with its nfets hanging from the vss rail, its channel below them and its pfets on the lower vdd rail. It holds the input pair at the same axis, the tail switch, the foot switch and the three legs on either side of the pair, and to the right the select switches, Mpre, the base capacitors and the trim bank.
+The cell is 124.69 um wide and 39.34 um high. It has two bands that share the vss rail along its middle. The upper band holds the comparator without its input pair. Its nfets sit on the vss rail, a routing channel of 10 tracks lies above them and its pfets hang from the upper vdd rail. The valid gate is placed at the comparator's axis, and the output inverters, the latch, the injectors with their precharge and release devices, and the detectors follow outwards on each side, in that order. tcomp follows on the right, next to valid, and then the clock driver and the ramp detector. The lower band is drawn upside down, with its nfets hanging from the vss rail, its channel of 13 tracks below them and its pfets on the lower vdd rail. It holds the input pair at the same axis, the tail switch, the foot switch and the three legs on either side of the pair, and to the right the select switches, Mpre, the base capacitors and the trim bank.
 
-Each transistor has a column of its own, so no wire of one device meets a wire of another. A source or drain strip that goes to a supply runs straight into its rail on metal1. Every other terminal climbs on a minimum-width metal2 line into its band's channel, where each net has a horizontal metal3 track at a pitch of 0.7 um, and a via2 on a wider pad joins the two. The gate contacts of a device are joined by a metal1 bar that ends in a via beside the device, on the side away from the comparator's axis. Four nets pass between the two channels on metal2 risers, in columns that carry no other metal2: pre_p and pre_n at 1.75 um to the left and right of the axis, clkc at 6.3 um on both sides, and ramp. The two vdd rails are joined by a metal2 strap at the left-hand edge.
+Each transistor has a column of its own, and neighbouring columns are 0.3 um apart. A source or drain strip that goes to a supply runs straight into its rail on metal1. Every other terminal climbs on a minimum-width metal2 line into its band's channel, where each net has a horizontal metal3 track at a pitch of 0.7 um, and a via2 on a wider pad joins the two. The gate contacts of a device are joined by a metal1 bar that ends in a via beside the device, on the side away from the comparator's axis. Four nets pass between the two channels on metal2 risers, in columns that carry no other metal2: pre_p and pre_n at 5.6 um to the left and right of the axis, clkc at 7.2 um on both sides, and ramp. The two vdd rails are joined by a metal2 strap at the left-hand edge.
 
 Each rail lies on a continuous tap row (substrate taps under vss, n-well taps under vdd), and each pfet row shares one n-well with its rail. No device reaches more than about 5 um from a tap.
 
@@ -250,18 +250,18 @@ The input pair is one row of six L = 1.15 um fingers in the order dummy, A, B, B
 
 The comparator is mirrored about the same axis. Every device of the left half has its image on the right with the p and n nets swapped, including the direction of its gate contact. The two nfet stacks of the valid gate are split by their gates, so that the stack devices driven by det_p sit on the left and those driven by det_n on the right. The detector nodes therefore never cross the axis.
 
-The tracks follow the mirror too. A pair of nets that stays on its own side of the axis (pre, det, out and inj in the upper channel) shares one track. The pairs that cross the axis are stacked in mirror order around clkc (stack and lat in the upper channel, pre and the inputs in the lower one), so that each net has the image of the other's neighbours. Their stubs and risers run on through the whole of that stack, so that both nets of a pair cross the same tracks. Mirrored nets also get mirrored lengths, so a shorter track is drawn out to the length of its partner. Note that the core's outline is not centred on the axis, because tcomp and the trim bank lie to the right.
+The tracks follow the mirror too. A pair of nets that stays on its own side of the axis (pre, det, out and inj in the upper channel) shares one track. The pairs that cross the axis are stacked in mirror order around clkc (stack and lat in the upper channel, pre and the inputs in the lower one), so that each net has the image of the other's neighbours. In the lower channel the stubs and risers of these pairs run on through the whole stack, so that both nets of a pair cross the same tracks. In the upper channel a stub stops at its own track, because running it on added 1.6 fF to each latch node. Mirrored nets also get mirrored lengths, so a shorter track is drawn out to the length of its partner. Note that the core's outline is not centred on the axis, because tcomp and the trim bank lie to the right.
 
 ### Checks
 
-From `signoff run signoff/core.toml --only drc,lvs,pex`. `signoff extract signoff/core.toml core` runs the same match in seconds and writes build/extracted/core.spice.
+From `signoff run signoff/core.toml --only drc,lvs,pex -j 2`. `signoff extract signoff/core.toml core` runs the same match in seconds and writes build/extracted/core.spice.
 
 | Check | Result |
 |---|---|
 | drc, the PDK's KLayout deck and Magic's full rules | 0 errors |
 | lvs, Magic extraction and netgen | match |
-| size | 133.69 x 40.04 um (core.area_um2 = 5353.1) |
-| wiring capacitance (core.wiring_fF) | 559.5 fF |
+| size | 124.69 x 39.34 um (core.area_um2 = 4905.5) |
+| wiring capacitance, sum over the netlist | 532.7 fF |
 
 Antenna and density rules were not run.
 
@@ -269,29 +269,34 @@ The table below gives each net's wiring capacitance in fF from the extracted lay
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| lat_p | 14.9 | lat_n | 14.9 |
-| pre_p | 12.8 | pre_n | 13.0 |
-| det_p | 10.6 | det_n | 10.6 |
-| inj_p | 5.0 | inj_n | 5.3 |
-| stack_a | 3.7 | stack_b | 3.7 |
-| inp | 5.2 | inn | 5.2 |
-| outp | 2.5 | outn | 2.6 |
-| tail | 15.3 | valid | 9.5 |
-| clkc | 33.6 | clkt | 9.7 |
-| ramp | 30.9 | foot | 46.8 |
-| leg0 | 27.1 | leg1 | 24.0 |
-| leg2 | 20.8 | vcm | 46.3 |
+| lat_p | 12.7 | lat_n | 13.0 |
+| pre_p | 12.2 | pre_n | 12.4 |
+| det_p | 10.0 | det_n | 10.1 |
+| inj_p | 4.7 | inj_n | 5.2 |
+| stack_a | 2.8 | stack_b | 3.5 |
+| inp | 5.3 | inn | 5.2 |
+| outp | 2.4 | outn | 2.5 |
+| tail | 15.2 | valid | 9.1 |
+| clkc | 32.9 | clkt | 9.5 |
+| ramp | 29.9 | foot | 46.6 |
+| leg0 | 26.4 | leg1 | 23.2 |
+| leg2 | 20.4 | vcm | 45.8 |
 
-Mirrored nets differ by at most 0.3 fF in total, but the mix differs on the latch nodes. lat_n couples 0.6 fF more than lat_p to valid, whose track runs on to tcomp on the right, and lat_p couples 0.55 fF more than lat_n to its own detector node. pre_n couples 0.3 fF more than pre_p to the tail, whose track lies two tracks from pre_n's and six from pre_p's. The wire estimates in spice/core.spice (8 fF on clkc, 3 fF on clkt, 5 fF on valid) are well below these figures, and the comparator's inner nodes and the delay line's ramp, foot and leg nodes carry no estimate at all.
+The largest part of each latch node's wiring is its coupling to clkc (3.1 fF on lat_p and 3.2 fF on lat_n), then to vss (2.7 and 2.6 fF) and to its own detector node (1.7 and 1.2 fF). Mirrored nets differ by at most 0.7 fF (the stack nodes), and by 0.3 fF on the latch. lat_n couples 0.7 fF more than lat_p to valid, whose track runs on to tcomp on the right. The wire estimates in spice/core.spice (8 fF on clkc, 3 fF on clkt, 5 fF on valid) are well below these figures, and the comparator's inner nodes and the delay line's ramp, foot and leg nodes carry no estimate at all.
 
 ### Trim on the extracted core
 
-Bench core_trim of signoff/core.toml (benches/core_check.sp, the searches and checks of core_trim without the offset searches) on the extracted core, from `signoff sim signoff/core.toml core_trim --corner CORNER --out build/layout/trim_v8_CORNER -j 1` for each of the four corners. The sampler, the DAC switches, the inv4 drivers and the two tcomp cells of the sign register and its dummy stay schematics.
+Bench core_trim of signoff/core.toml (benches/core_check.sp, the searches and checks of core_trim without the offset searches) on the extracted core, from `signoff sim signoff/core.toml core_trim --corner CORNER --out build/layout2/v7_CORNER -j 1` for each of the four corners. The sampler, the DAC switches, the inv4 drivers and the two tcomp cells of the sign register and its dummy stay schematics.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| comparator's zero, LSB | 0.094 | 0.594 | beyond 1.9, run stopped | 0.094 |
-| trimmed code, 16 / 4 / 1 LSB | 63 / 60 / 46 | 63 / 63 / 63 | 63 / 63 / 63 | 54 / 56 / 45 |
-| misses (row core_threshold_decisions, at most 0) | 2 | 5 | not measured | 0 |
+| comparator's zero, LSB | 0.094 | 0.406 | beyond 1.9, error | 0.094 |
+| flip codes c+ / c-, 16 LSB | 62 / 61 | 63 / 63 | not valid | 52 / 50 |
+| flip codes c+ / c-, 4 LSB | 58 / 56 | 63 / 63 | not valid | 55 / 54 |
+| flip codes c+ / c-, 1 LSB | 44 / 41 | 61 / 58 | not valid | 46 / 44 |
+| trimmed code, 16 / 4 / 1 LSB | 62 / 58 / 43 | 63 / 63 / 60 | not valid | 52 / 55 / 46 |
+| misses (row core_threshold_decisions, at most 0) | 0 | 4 | not measured | 0 |
 
-The row is missed on the extracted layout. The wiring slows the comparator's decision more than it slows the delay line, so the trims run to the top of the range, where the schematic's codes (Trim codes, above) lie between 26 and 40. The two misses at tt are both at the 16-LSB threshold. At ss_cold the sign register read 0 in every frame of the zero search, up to its limit of 1.97 LSB, so the run stopped. This points to a comparator that no longer decides near zero before the sign register samples outp. valid's wiring has the largest effect. With the 17 fF of wiring on valid taken out of an earlier extraction, every decision at tt fell on the right side, with codes of 17, 18 and 13. The floorplan above puts the valid gate at the axis and tcomp beside it for this reason, which brought valid from 22 to 9.5 fF. To close the row, either the comparator and the line must be sized with these loads, or the comparator's nodes need a denser layout than one column per device.
+The row is met at tt and ff_cold and missed at ss_hot and ss_cold. At tt the 16-LSB code of 62 lies above the range of 4 to 59 that every trimmed code must keep, and at ss_hot every code but one sits at the top of the bank. At ss_cold the sign register read 0 in every frame of the zero search, up to its limit of 1.97 LSB, so the comparator does not decide near zero before the sign register samples outp, 2.2 ns into the cycle. The checks that follow run from that wrong zero, so their codes are not valid.
+
+The wiring slows the comparator's decision more than it slows the delay line, so the trims run well above the schematic's codes (Trim codes, above), which lie between 26 and 40. At tt the 16-LSB code stands about 32 codes, or about 77 ps, above the schematic's. The code follows every fast node. A placement with the latch at the axis cut lat to 12.1 fF but raised valid from 9.5 to 11.3 fF, and its codes rose. The denser placements tried so far moved each fast node by 1 to 2 fF, which cannot bring the codes back into range at ss_hot or the zero back at ss_cold. The comparator would have to be sized for the drawn loads, at least the valid gate's pfets (Mvalidp, 0.84 um) and the detectors (Mdetpp, 1.5 um), which drive valid and det through their wiring, and the latch devices (Mcrossp, Mkeepp) for the zero at ss_cold. The delay line's base capacitors (Mbasea, Mbaseb) would then have to grow by about the 77 ps found at tt, so that the codes return to the middle of the bank.

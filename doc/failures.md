@@ -142,3 +142,11 @@ Each entry is a design failure met, with its cause and the fix that went in at t
 
 **Extracted core misses its row.** The wiring slows the comparator more than the delay line. On the extracted core the trimmed codes reach 63 at tt, ss_hot and ss_cold, the zero at ss_cold lies beyond the bisection's range because the sign register reads 0 in every frame, and core_trim counts misses at tt and ss_hot. Taking the 17 fF of valid's wiring out of an extracted netlist gave no miss at tt with codes 17, 18 and 13, so the comparator's output stage and the delay line must be sized for the drawn loads. Not fixed; see signoff/pending.
 
+**Stubs through the latch stack.** In the comparator's channel every metal2 stub ran through the whole mirrored stack of tracks, which added about 1.6 fF to each latch node. A stub in the upper channel now stops at its own track. The lower channel keeps the run-through, because without it pre_p and pre_n differed by 0.7 fF.
+
+**Moves that cut one node and loaded another.** The latch at the axis cut 2.8 fF from each latch node but added 1.8 fF to valid, and tcomp's input devices at the axis cut valid to 8.3 fF but raised the latch nodes to 16 fF. Both raised the trimmed codes, so the device order of the first floorplan stays.
+
+**Unequal latch loads split the searches.** With 11.9 fF on lat_p against 12.3 fF on lat_n, c+ and c- of the 1-LSB search differed by 7 codes and the zero moved to 0.16 LSB. Symmetry of the latch nodes matters more than a cut of 1 fF on each.
+
+**Denser packing broke the rules.** A device spacing of 0.1 um and a track pitch of 0.6 um gave DRC errors and no gain in wiring. The spacing is 0.3 um and the pitch 0.7 um.
+
