@@ -98,9 +98,11 @@ The CPU times below were printed by each run of the signoff run above, one ngspi
 | thresh | tt sample 3 | 608 | 1486 | 2.45 |
 | thresh | tt sample 4 | 608 | 1484 | 2.44 |
 
-The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt: conv takes 2.16 s and thresh 2.18 s there. conv at tt took 2.30 s per cycle in the convergence run below, with three other simulations on the machine. The same figures under heavier load run higher: in the clean-clone CI run of commit 1271b6b, which shared the eight cores with other simulations and a layout job, conv at tt took 2.73 s and thresh at tt 2.44 s per cycle, and the spec figures were those of the table above.
+The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt: conv takes 2.16 s and thresh 2.18 s there. conv at tt took 2.30 s per cycle in the convergence run below, with three other simulations on the machine. The same figures run higher under load. In the clean-clone CI run of commit 1271b6b, which shared the eight cores with other simulations and a layout job, conv at tt took 2.73 s and thresh at tt 2.44 s per cycle.
 
-That clean-clone `.ci/run` of commit 1271b6b, with an empty HOME, took 2375 s (40 minutes) on 8 cores on 2026-12-20 and ended SIGNOFF OPEN. conv runs 181.6 cycles: five to the first frame, calibration, the 20 staircase codes and the two code-centre inputs at 63 and 64. thresh runs 608 cycles: 210 for the servo to lock and find the six flips before trim, and 398 from the release of cal_hold (calibration, the zeros and the flips after trim).
+The clean-clone `.ci/run` of commit 9a94280, with an empty HOME and nothing else on the machine, took 2188 s (36 minutes) on 8 cores on 2026-12-21. Both configurations ended SIGNOFF OPEN, and the converter's spec table was the one above. The core's configuration ran on two cores beside the converter's, and conv and thresh at tt took 2.35 s and 2.45 s per cycle.
+
+conv runs 181.6 cycles: five to the first frame, calibration, the 20 staircase codes and the two code-centre inputs at 63 and 64. thresh runs 608 cycles: 210 for the servo to lock and find the six flips before trim, and 398 from the release of cal_hold (calibration, the zeros and the flips after trim).
 
 The converter holds 698 transistors: 24 in the sampler, 140 in each capacitor array, 73 in the core, 229 in sar_seq, 48 in trim_regs (the selects of the trim codes, which the engine stores) and 44 in the inverters that the engine's view drives.
 
