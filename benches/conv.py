@@ -15,8 +15,6 @@ STAIR_FIRST_FRAME = 13
 # After the staircase, mid-scale codes each follow a conversion of the opposite sign
 MID_SCALE = (63, 64)
 INPUTS = measure.STAIRCASE + MID_SCALE
-OUTPUTS = ["dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
-TRIMS = [f"xdut.r{threshold}_{bit}" for threshold in (16, 4, 1) for bit in range(5, -1, -1)]
 
 
 def edge(corner, index):
@@ -56,17 +54,14 @@ def conversion_deck(corner, vr):
     lines = bench.prelude("pestle-sar staircase", corner.header, corner.netlist)
     lines += [f"vvdd vdd 0 {vdd}"] + bench.references(vr)
     lines += [f"vinp_src vinp_s 0 pwl({pwl(levels, 0.5, bench.VCM)})", "rinp vinp_s vinp 50",
-              f"vinn_src vinn_s 0 pwl({pwl(levels, -0.5, bench.VCM)})", "rinn vinn_s vinn 50",
-              f"vclk_src clk_s 0 pulse(0 {vdd} {period * 1e9:.4f}n 50p 50p {(period / 2 - 50e-12) * 1e9:.4f}n "
-              f"{period * 1e9:.4f}n)", "rclk clk_s clk 50",
-              # release reset in the low phase, away from both clock edges
-              f"vrst_src rst_s 0 pwl(0 0 {(edge(corner, 0) + 0.7 * period) * 1e9:.4f}n 0 "
+              f"vinn_src vinn_s 0 pwl({pwl(levels, -0.5, bench.VCM)})", "rinn vinn_s vinn 50"]
+    lines += bench.clock_lines(corner)
+    # release reset in the low phase, away from both clock edges
+    lines += [f"vrst_src rst_s 0 pwl(0 0 {(edge(corner, 0) + 0.7 * period) * 1e9:.4f}n 0 "
               f"{(edge(corner, 0) + 0.7 * period + 50e-12) * 1e9:.4f}n {vdd})", "rrst rst_s rst_n 50",
               "vhold_src hold_s 0 0", "rhold hold_s cal_hold 50"]
-    lines += ["xdut vinp vinn vrefp vcm vrefn clk rst_n cal_hold " + " ".join(OUTPUTS)
-              + " eoc cal_done cal_fail vdd 0 pestle_sar"]
-    lines += [f"cl_{name} {name} 0 10f" for name in OUTPUTS + ["eoc", "cal_done", "cal_fail"]]
-    vectors = (["clk", "rst_n", "eoc", "cal_done", "cal_fail"] + OUTPUTS + TRIMS
+    lines += bench.converter_lines()
+    vectors = (["clk", "rst_n", "eoc", "cal_done", "cal_fail"] + bench.OUTPUTS + bench.TRIMS
                + ["i(vvdd)", "i(vrefp_src)", "i(vcm_src)", "i(vrefn_src)"])
     lines += [bench.options(corner.tighten), f".tran 100p {stop * 1e9:.3f}n",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -84,18 +79,9 @@ def main():
 
     # Simulate the whole converter
     lines, stop, vectors = conversion_deck(corner, vr)
-    deck = corner.folder / "conv.sp"
-    deck.write_text("\n".join(lines) + "\n")
     print(f"conv: {corner.name}, {corner.fclk / 1e6:.0f} MHz, vr {vr} V, tolerances tightened "
           f"{corner.tighten:g} times, simulating {stop * 1e9:.0f} ns", flush=True)
-    cpu_before = bench.children_cpu_seconds()
-    log = ngspice.run(deck)
-    cpu = bench.children_cpu_seconds() - cpu_before
-    cycles = stop * corner.fclk
-    print(f"cosim_time_reversals = {ngspice.shim_reversals(log)}")
-    print(f"cycles = {cycles:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_per_cycle_s = {cpu / cycles:.3f}")
+    bench.simulate(corner, lines, "conv", stop)
 
     table = ngspice.read_table(corner.folder / "conv.txt", vectors)
     time = table["time"]
@@ -104,9 +90,7 @@ def main():
     cal_cycles = measure.calibration_cycles(time, table["clk"], table["rst_n"], table["cal_done"],
                                             table["cal_fail"], vdd)
     print(f"cal_cycles = {cal_cycles}")
-    for threshold in (16, 4, 1):
-        code = measure.read_code(time, [table[name] for name in TRIMS if f"r{threshold}_" in name], time[-1], vdd)
-        print(f"trim_code_{threshold} = {code}")
+    bench.print_trim_codes(table, vdd)
     # cal_done rises in C1 of the first staircase frame, so that frame is normal and has the final codes
     done = measure.crossings(time, table["cal_done"], vdd / 2)
     first = edge(corner, frame_edge(STAIR_FIRST_FRAME) + 2)
@@ -119,7 +103,7 @@ def main():
         when = read_time(corner, step)
         if measure.logic_level(time, table["eoc"], when, vdd) != 1:
             raise measure.MeasurementError(f"eoc low when input {step} is read")
-        code = measure.read_code(time, [table[name] for name in OUTPUTS], when, vdd)
+        code = measure.read_code(time, [table[name] for name in bench.OUTPUTS], when, vdd)
         codes.append(code)
         label = "stair" if step < len(measure.STAIRCASE) else "mid"
         print(f"{label}_code_{ideal:03d} = {code}")

@@ -8,8 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pestle import bench, measure, ngspice  # noqa: E402
 
-OUTPUTS = ["dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
-TRIMS = [f"xdut.r{threshold}_{bit}" for threshold in (16, 4, 1) for bit in range(5, -1, -1)]
 # servo word bits, sign first
 WORD = [f"vid{bit}" for bit in range(15, -1, -1)]
 # frames: two to lock on, 40 steps on the flips before trim, 16 from the release of cal_hold
@@ -21,7 +19,7 @@ def servo_lines(vdd):
     """The servo, its input DAC and the drive of both inputs."""
     weights = " + ".join(f"{2 ** bit}*v(vid{bit})" for bit in range(15)) + " - 32768*v(vid15)"
     scale = measure.LSB / measure.SERVO_SCALE / vdd
-    inputs = ["clk", "eoc", "cal_done"] + OUTPUTS
+    inputs = ["clk", "eoc", "cal_done"] + bench.OUTPUTS
     bridged = [f"s_{name}" for name in inputs]
     # The servo runs in Verilator, because ngspice can load Icarus only once and the engine uses it.
     # Give it an irreversible place of its own, because two d_cosim instances at the default
@@ -46,14 +44,11 @@ def threshold_deck(corner, vr):
     stop = (3 + 5 * FRAMES) * period
     lines = bench.prelude("pestle-sar thresholds", corner.header, corner.netlist)
     lines += [f"vvdd vdd 0 {vdd}"] + bench.references(vr) + servo_lines(vdd)
-    lines += [f"vclk_src clk_s 0 pulse(0 {vdd} {period * 1e9:.4f}n 50p 50p {(period / 2 - 50e-12) * 1e9:.4f}n "
-              f"{period * 1e9:.4f}n)", "rclk clk_s clk 50",
-              f"vrst_src rst_s 0 pwl(0 0 {1.7 * period * 1e9:.4f}n 0 "
+    lines += bench.clock_lines(corner)
+    lines += [f"vrst_src rst_s 0 pwl(0 0 {1.7 * period * 1e9:.4f}n 0 "
               f"{1.7 * period * 1e9 + 0.05:.4f}n {vdd})", "rrst rst_s rst_n 50"]
-    lines += ["xdut vinp vinn vrefp vcm vrefn clk rst_n cal_hold " + " ".join(OUTPUTS)
-              + " eoc cal_done cal_fail vdd 0 pestle_sar"]
-    lines += [f"cl_{name} {name} 0 10f" for name in OUTPUTS + ["eoc", "cal_done", "cal_fail"]]
-    vectors = ["cal_done", "cal_fail"] + TRIMS
+    lines += bench.converter_lines()
+    vectors = ["cal_done", "cal_fail"] + bench.TRIMS
     lines += [bench.options(corner.tighten), f".tran 100p {stop * 1e9:.3f}n",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(vectors), "run",
@@ -70,27 +65,16 @@ def main():
 
     # Simulate the whole converter under the servo
     lines, stop, vectors = threshold_deck(corner, vr)
-    deck = corner.folder / "thresh.sp"
-    deck.write_text("\n".join(lines) + "\n")
     sample = "mismatch seed " + corner.seed if bench.has_mismatch(corner) else "no mismatch"
     print(f"thresh: {corner.name}, {sample}, vr {vr} V, tolerances tightened {corner.tighten:g} times, "
           f"simulating {stop * 1e9:.0f} ns", flush=True)
-    cpu_before = bench.children_cpu_seconds()
-    log = ngspice.run(deck)
-    cpu = bench.children_cpu_seconds() - cpu_before
-    cycles = stop * corner.fclk
-    print(f"cosim_time_reversals = {ngspice.shim_reversals(log)}")
-    print(f"cycles = {cycles:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_per_cycle_s = {cpu / cycles:.3f}")
+    log = bench.simulate(corner, lines, "thresh", stop)
     if "servo done" not in log:
         raise measure.MeasurementError("the servo did not finish within the simulated time")
 
     table = ngspice.read_table(corner.folder / "thresh.txt", vectors)
     time = table["time"]
-    for threshold in (16, 4, 1):
-        code = measure.read_code(time, [table[name] for name in TRIMS if f"r{threshold}_" in name], time[-1], vdd)
-        print(f"trim_code_{threshold} = {code}")
+    bench.print_trim_codes(table, vdd)
 
     # Print every transition, then the errors before and after trim
     levels = measure.servo_levels(log)

@@ -6,7 +6,7 @@ import resource
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,6 +15,10 @@ HIERARCHY = ("cdac", "core", "sar_seq", "trim_regs", "cal_engine_view", "pestle_
 COSIM = ROOT / "build" / "cosim"
 
 VCM = 0.9
+
+OUTPUTS = ["dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0"]
+# the engine's trim codes inside the converter, most significant bit first
+TRIMS = [f"xdut.r{threshold}_{bit}" for threshold in (16, 4, 1) for bit in range(5, -1, -1)]
 
 REFERENCE = ROOT / "benches" / "reference.spice"
 REFERENCE_LINE = re.compile(r"^\.param vr=([0-9.]+)\s*$", re.M)
@@ -119,6 +123,43 @@ def references(vr):
     return [f"vrefp_src vrefp_s 0 {VCM + vr / 2:.6f}", "rrefp vrefp_s vrefp 5",
             f"vcm_src vcm_s 0 {VCM}", "rcm vcm_s vcm 5",
             f"vrefn_src vrefn_s 0 {VCM - vr / 2:.6f}", "rrefn vrefn_s vrefn 5"]
+
+
+def clock_lines(corner):
+    """The clock at fclk through 50 ohm, with 50 ps edges."""
+    period = 1 / corner.fclk
+    return [f"vclk_src clk_s 0 pulse(0 {corner.vdd} {period * 1e9:.4f}n 50p 50p "
+            f"{(period / 2 - 50e-12) * 1e9:.4f}n {period * 1e9:.4f}n)", "rclk clk_s clk 50"]
+
+
+def converter_lines():
+    """The converter and a 10 fF load on each of its outputs."""
+    lines = ["xdut vinp vinn vrefp vcm vrefn clk rst_n cal_hold " + " ".join(OUTPUTS)
+             + " eoc cal_done cal_fail vdd 0 pestle_sar"]
+    return lines + [f"cl_{name} {name} 0 10f" for name in OUTPUTS + ["eoc", "cal_done", "cal_fail"]]
+
+
+def simulate(corner, lines, name, stop):
+    """Write and run a whole-converter deck, and print its cost; returns ngspice's log."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    cpu_before = children_cpu_seconds()
+    log = ngspice.run(deck)
+    cpu = children_cpu_seconds() - cpu_before
+    cycles = stop * corner.fclk
+    print(f"cosim_time_reversals = {ngspice.shim_reversals(log)}")
+    print(f"cycles = {cycles:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_per_cycle_s = {cpu / cycles:.3f}")
+    return log
+
+
+def print_trim_codes(table, vdd):
+    """The three trim codes at the end of the run."""
+    time = table["time"]
+    for threshold in (16, 4, 1):
+        bits = [table[name] for name in TRIMS if f"r{threshold}_" in name]
+        print(f"trim_code_{threshold} = {measure.read_code(time, bits, time[-1], vdd)}")
 
 
 def children_cpu_seconds():

@@ -169,4 +169,3 @@ def threshold_errors(levels, phase):
         errors[threshold] = (threshold_error(zero_level, minus_level, plus_level, threshold),
                              minus_outside or plus_outside)
     return errors
-
