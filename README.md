@@ -18,7 +18,7 @@ pestle-sar is a 7-bit, 40 MS/s differential SAR ADC on SKY130 for one IF channel
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/pestle_sar.toml --only spec`, run on 2026-12-20 on the working tree that became the commit after d9fc869 (the run took 2264 s of wall time while other simulations shared the machine). Every transistor figure comes from the schematic netlists, and the model and logic rows have nothing to measure yet; those rows are listed in signoff/pending with their reasons. The converter uses one reference at every corner and mismatch sample: vr = 0.8314 V, written in benches/reference.spice with the run that made it.
+The table is spec/table.md of `signoff run signoff/pestle_sar.toml --only spec`, run on 2026-12-20 on the working tree that became the commit after d9fc869 (the run took 2264 s of wall time while other simulations shared the machine). Every transistor figure comes from the schematic netlists and holds for the schematic core only (see Drawn core), and the model and logic rows have nothing to measure yet; those rows are listed in signoff/pending with their reasons. The converter uses one reference at every corner and mismatch sample: vr = 0.8314 V, written in benches/reference.spice with the run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The trimmed codes (16, 4 and 1 LSB) are 31/22/23 at tt, 48/18/23 at ss_hot, 30/2
 
 ## Drawn core
 
-The core (comparator, delay line and tcomp) is drawn by layout/core.tcl, a Magic script that places the PDK's devices and draws every wire, and has its own configuration, signoff/core.toml. `signoff run signoff/core.toml -j 4` on 2026-12-21 gave DRC 0 errors (the PDK's KLayout deck and Magic's full rules), an LVS match and 124.69 x 39.34 um (4905.5 um2), with 533 fF of wiring in the extracted netlist. Its one row is missed on the extracted core, and conv and thresh therefore still simulate the schematic core with its wire estimates:
+The core (comparator, delay line and tcomp) is drawn by layout/core.tcl, a Magic script that places the PDK's devices and draws every wire, and has its own configuration, signoff/core.toml. `signoff run signoff/core.toml -j 4` on 2026-12-21 gave DRC 0 errors (the PDK's KLayout deck and Magic's full rules), an LVS match and 124.69 x 39.34 um (4905.5 um2), with 533 fF of wiring in the extracted netlist. Its one row is missed on the extracted core, and conv and thresh therefore still simulate the schematic core with its wire estimates. On the extracted core the converter fails. The 16-LSB trim runs out of its bank, calibration ends with cal_fail at ss_hot, ss_cold and ff_hot_lv, and the exact staircase at tt, the 16-LSB threshold at ss_hot and the 50 MS/s stretch row are missed.
 
 | Core row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|

@@ -36,7 +36,7 @@ The trim bank hangs on ramp. Each bit is an nfet gate capacitor (L = 0.3 um) who
 
 sel sets both the step and the base delay of each cycle. The leg current divides every capacitance on ramp, so a stronger leg gives a shorter base delay and a smaller step. The legs are 38.5 um (C2), 26 um (C3) and 19 um (C4) wide. Two more gate capacitors set the base delay of C3 and C4. Mbasea has its channel on sel0, so it loads ramp in C3 and C4, and Mbaseb has its channel on sel2, so it loads ramp in C2 and C3. C3 therefore gets the largest base load. These are MOS capacitors rather than MIM capacitors, because the MIM capacitance moves by about 20 percent with the cap corner while nothing in the comparator's decision time does.
 
-After ramp, a sense inverter, an inverter with 0.44 um devices and an output driver make clkt. The long inverter is slower when hot, as the comparator's decision at 16 LSB is, and the ramp is faster when cold. With these proportions the line follows the comparator over process, supply and temperature. Each trimmed code stays within 18 codes across the four corners and the offset (see the trim table below).
+After ramp, a sense inverter, an inverter with 0.44 um devices and an output driver make clkt. The long inverter is slower when hot, as the comparator's decision at 16 LSB is, and the ramp is faster when cold. With these proportions the trim range covers process, supply and temperature, but a code holds only at the supply and temperature at which it was found. Each trimmed code stays within 18 codes across the four corners and the offset (see the trim table below).
 
 | Port | Direction | Function |
 |---|---|---|

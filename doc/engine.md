@@ -19,7 +19,7 @@ The calibration engine (module `cal_engine`, in `rtl/cal_engine.sv`) trims the t
 | cal_done | out | 1 | Calibration finished. The next eoc belongs to a normal conversion. |
 | cal_fail | out | 1 | A search ended at code 0 or 63 |
 
-The parameters RESET16, RESET4 and RESET1 set the codes that the registers take in reset. They are the trimmed codes of the typical corner, so the converter works at tt if you hold cal_hold high through reset and never calibrate.
+The parameters RESET16, RESET4 and RESET1 set the codes that the registers take in reset. They are the trimmed codes of the typical corner on the schematic core, so on that core the converter works at tt if you hold cal_hold high through reset and never calibrate. On the extracted core they leave the thresholds far from nominal, so the converter must be calibrated.
 
 ## Calibration sequence
 
@@ -39,6 +39,8 @@ Each trial frame applies a residue of +T or -T in C2 (T = 16 LSB), C3 (T = 4) an
 At E13 the engine loads min(63, (c+ + c- + 2) >> 1) into each register and sets cal_fail if any of the six searches ended at 0 or 63. The frame that started at E13 - 1 took cal_en low, so it is a normal conversion with the final codes, and its eoc is the first one that you see with cal_done high.
 
 From reset release to cal_done the engine takes 71 to 75 clock edges when the converter runs frames right after reset: two edges of the reset and cal_hold synchronisers, which run side by side, one start edge, up to five edges to E0 and 65 edges for thirteen frames. The plan allows 80 and the specification's limit is 200.
+
+The engine does not track supply or temperature after cal_done. Calibrate again (raise and release cal_hold) after the supply or the temperature changes.
 
 ## Hold, restart and reset
 

@@ -142,6 +142,10 @@ Each entry is a design failure met, with its cause and the fix that went in at t
 
 **Extracted core misses its row.** The wiring slows the comparator more than the delay line. On the extracted core the trimmed codes reach 63 at tt, ss_hot and ss_cold, the zero at ss_cold lies beyond the bisection's range because the sign register reads 0 in every frame, and core_trim counts misses at tt and ss_hot. Taking the 17 fF of valid's wiring out of an extracted netlist gave no miss at tt with codes 17, 18 and 13, so the comparator's output stage and the delay line must be sized for the drawn loads. Not fixed; see signoff/pending.
 
+**The converter fails on the extracted core.** With the extracted core in place of the schematic one, the 16-LSB trim runs out of its bank, so calibration ends with cal_fail at ss_hot, ss_cold and ff_hot_lv. The cause is the one of the core's row above. Not fixed; see converter_extracted_core in signoff/pending.
+
+**A code holds only where it was found.** Codes calibrated at tt and then held leave the 4-LSB and 1-LSB thresholds outside their limits when the supply or the temperature moves. The engine does not track either, so doc/engine.md asks for a new calibration after a change.
+
 **Stubs through the latch stack.** In the comparator's channel every metal2 stub ran through the whole mirrored stack of tracks, which added about 1.6 fF to each latch node. A stub in the upper channel now stops at its own track. The lower channel keeps the run-through, because without it pre_p and pre_n differed by 0.7 fF.
 
 **Moves that cut one node and loaded another.** The latch at the axis cut 2.8 fF from each latch node but added 1.8 fF to valid, and tcomp's input devices at the axis cut valid to 8.3 fF but raised the latch nodes to 16 fF. Both raised the trimmed codes, so the device order of the first floorplan stays.
