@@ -100,7 +100,7 @@ The CPU times below were printed by each run of the signoff run above, one ngspi
 
 The budget of the plan is 2.5 s of CPU per clock cycle, one thread at tt: conv takes 2.16 s and thresh 2.18 s there. conv at tt took 2.30 s per cycle in the convergence run below, with three other simulations on the machine. The same figures run higher under load. In the clean-clone CI run of commit 1271b6b, which shared the eight cores with other simulations and a layout job, conv at tt took 2.73 s and thresh at tt 2.44 s per cycle.
 
-The clean-clone `.ci/run` of commit 9a94280, with an empty HOME and nothing else on the machine, took 2188 s (36 minutes) on 8 cores on 2026-12-21, and conv and thresh at tt took 2.35 s and 2.45 s per cycle. The clean-clone run of commit ad4fdda, which moves shared bench code into pestle/bench.py and leaves every deck unchanged, took 2601 s (43 minutes) the same night, with conv and thresh at tt at 2.82 s and 2.79 s per cycle, above the budget of 2.5 s. Nothing else of this project ran on the machine during either, and the cause of the spread was not found. Both runs ended SIGNOFF OPEN for both configurations, and the converter's spec table was the one above. The core's configuration runs on two cores beside the converter's. The clean-clone run of commit 979aff5, which changes documents only, took 4712 s (79 minutes) on 2026-12-21 on an 8-core host that reports an Intel Xeon Processor at 2.00 GHz, with nothing else running; conv and thresh at tt took 5.52 s and 5.30 s per cycle, and the result was again SIGNOFF OPEN for both configurations with the spec table above.
+The clean-clone `.ci/run` of commit 9a94280, with an empty HOME and nothing else on the machine, took 2188 s (36 minutes) on 8 cores on 2026-12-21, and conv and thresh at tt took 2.35 s and 2.45 s per cycle. The clean-clone run of commit ad4fdda, which moves shared bench code into pestle/bench.py and leaves every deck unchanged, took 2601 s (43 minutes) the same night, with conv and thresh at tt at 2.82 s and 2.79 s per cycle, above the budget of 2.5 s. Nothing else of this project ran on the machine during either, and the cause of the spread was not found. Both runs ended SIGNOFF OPEN for both configurations, and the converter's spec table was the one above. The clean-clone run of commit 979aff5, which changes documents only, took 4712 s (79 minutes) on 2026-12-21 on an 8-core host that reports an Intel Xeon Processor at 2.00 GHz, with nothing else of this project running; conv and thresh at tt took 5.52 s and 5.30 s per cycle, above the budget of 2.5 s. It ended SIGNOFF OPEN for both configurations, and the Transistors rows of its spec table were those above. The core's configuration runs on two cores beside the converter's.
 
 conv runs 181.6 cycles: five to the first frame, calibration, the 20 staircase codes and the two code-centre inputs at 63 and 64. thresh runs 608 cycles: 210 for the servo to lock and find the six flips before trim, and 398 from the release of cal_hold (calibration, the zeros and the flips after trim).
 
